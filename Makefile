@@ -1,0 +1,38 @@
+# ul12 library build
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/ul12.toml
+
+.PHONY: all setup views extract signoff test lef clean
+
+all: signoff
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# Generators alone: GDS, .mag and LEF
+views: setup
+	$(PY) -m ulring.build --out build
+
+# Copy freshly built LEF over the committed views
+lef: views
+	cp build/lef/ul12.lef build/lef/ul12_site.lef lef/
+
+extract: views
+	signoff extract $(CONFIG)
+
+signoff: extract
+	signoff run $(CONFIG)
+
+test: setup
+	$(PY) -m pytest -q tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Review case decks
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+run_root=${REVIEW_RUN_DIR:-${TMPDIR:-/tmp}/ul12_review}
+results=$here/results.txt
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+
+# run each deck in its own folder, bounded
+: > "$results"
+for deck in "$here"/s[1-5]_*.sp; do
+    name=$(basename "$deck" .sp)
+    folder=$run_root/$name
+    mkdir -p "$folder"
+    echo "running $name"
+    start=$(date +%s)
+    (cd "$folder" && timeout 600 ngspice -b "$deck" > ngspice.log 2>&1) || {
+        echo "$name failed, see $folder/ngspice.log" >&2
+        exit 1
+    }
+    echo "  done in $(( $(date +%s) - start )) s"
+
+    # keep the name = value lines
+    {
+        echo "[$name]"
+        awk '/^[a-z_0-9]+ += / { print $1 " = " $3 }' "$folder/ngspice.log"
+        echo
+    } >> "$results"
+done
+
+echo "figures written to $results"

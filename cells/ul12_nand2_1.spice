@@ -1,0 +1,10 @@
+* ul12_nand2_1 -- 2-input NAND, hand-written schematic (sized for VDD = 0.5 V)
+*
+* FIGURES
+*
+.subckt ul12_nand2_1 A B Y VPWR VGND VPB VNB
+XN0 Y A n0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XN1 n0 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends

@@ -1,0 +1,3 @@
+* ul12_tap_1 schematic
+.subckt ul12_tap_1 VPWR VGND VPB VNB
+.ends

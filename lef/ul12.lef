@@ -1,0 +1,468 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO ul12_tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN ul12_tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.460 4.165 ;
+        RECT 0.145 3.125 0.315 4.080 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.145 0.000 0.315 0.955 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 0.650 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.900 ;
+    END
+  END VNB
+END ul12_tap_1
+
+MACRO ul12_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN ul12_fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.460 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 0.650 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.900 ;
+    END
+  END VNB
+END ul12_fill_1
+
+MACRO ul12_fill_2
+  CLASS CORE SPACER ;
+  FOREIGN ul12_fill_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.920 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.920 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 1.110 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.900 ;
+    END
+  END VNB
+END ul12_fill_2
+
+MACRO ul12_inv_1
+  CLASS CORE ;
+  FOREIGN ul12_inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.159000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.705 0.425 2.035 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.280900 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.325 0.775 0.995 ;
+        RECT 0.605 3.365 0.775 3.695 ;
+        RECT 0.605 0.325 0.775 3.695 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 0.175 3.365 0.345 3.695 ;
+        RECT 0.175 3.365 0.345 4.080 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.325 0.345 0.995 ;
+        RECT 0.175 0.000 0.345 0.995 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 1.570 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.900 ;
+    END
+  END VNB
+END ul12_inv_1
+
+MACRO ul12_nand2_1
+  CLASS CORE ;
+  FOREIGN ul12_nand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.159000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.945 1.705 1.235 2.035 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.159000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.705 0.425 2.035 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.287200 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.035 0.325 1.205 0.995 ;
+        RECT 0.605 3.365 0.775 3.695 ;
+        RECT 1.035 0.325 1.205 1.535 ;
+        RECT 0.605 1.365 1.205 1.535 ;
+        RECT 0.605 1.365 0.775 3.695 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 0.175 3.365 0.345 3.695 ;
+        RECT 1.035 3.365 1.205 3.695 ;
+        RECT 0.175 3.365 0.345 4.080 ;
+        RECT 1.035 3.365 1.205 4.080 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.325 0.345 0.995 ;
+        RECT 0.175 0.000 0.345 0.995 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 1.570 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.900 ;
+    END
+  END VNB
+END ul12_nand2_1
+
+MACRO ul12_buf_2
+  CLASS CORE ;
+  FOREIGN ul12_buf_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.159000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.705 0.455 2.035 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.296800 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.325 1.235 0.995 ;
+        RECT 1.065 3.365 1.235 3.695 ;
+        RECT 1.065 0.325 1.235 3.695 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+        RECT 0.635 3.365 0.805 3.695 ;
+        RECT 1.495 3.365 1.665 3.695 ;
+        RECT 0.635 3.365 0.805 4.080 ;
+        RECT 1.495 3.365 1.665 4.080 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.635 0.325 0.805 0.995 ;
+        RECT 1.495 0.325 1.665 0.995 ;
+        RECT 0.635 0.000 0.805 0.995 ;
+        RECT 1.495 0.000 1.665 0.995 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 2.030 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.900 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.205 0.325 0.375 0.995 ;
+      RECT 0.205 3.365 0.375 3.695 ;
+      RECT 1.440 1.705 1.610 2.035 ;
+      RECT 0.205 0.995 0.375 1.245 ;
+      RECT 0.205 3.115 0.375 3.365 ;
+    LAYER met1 ;
+      RECT 0.175 0.975 0.405 3.385 ;
+      RECT 0.175 1.725 1.640 2.015 ;
+  END
+END ul12_buf_2
+
+MACRO ul12_conb_1
+  CLASS CORE ;
+  FOREIGN ul12_conb_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 3.365 0.775 3.695 ;
+        RECT 0.255 1.705 0.775 2.035 ;
+        RECT 0.605 1.705 0.775 3.695 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.385 0.775 0.715 ;
+        RECT 0.945 1.705 1.235 2.035 ;
+        RECT 0.605 0.385 0.775 1.535 ;
+        RECT 0.605 1.365 1.115 1.535 ;
+        RECT 0.945 1.365 1.115 1.705 ;
+    END
+  END LO
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 1.035 3.365 1.205 3.695 ;
+        RECT 1.035 3.365 1.205 4.080 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.385 0.345 0.715 ;
+        RECT 0.175 0.000 0.345 0.715 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 1.570 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.900 ;
+    END
+  END VNB
+END ul12_conb_1
+
+END LIBRARY

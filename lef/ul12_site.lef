@@ -1,0 +1,15 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE ul12site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 4.080 ;
+END ul12site
+
+END LIBRARY

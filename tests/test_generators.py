@@ -1,0 +1,57 @@
+# Generators and their guard
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ulring import build, cells, rules
+from ulring.tech import Template
+
+from cases import broken_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_broken_cell_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ul12_inv_1_broken", broken_cell.build)
+    with pytest.raises(rules.RuleViolations, match="li.3"):
+        build.views(tmp_path, ["ul12_inv_1_broken"])
+    print(f"  refused, and wrote {sorted(path.name for path in tmp_path.rglob('*') if path.is_file())}")
+    assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.mag"))
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_cell_keeps_the_rule_table(name):
+    cell = cells.build(name)
+    print(f"  {name}: {len(cell.rects)} rects, {len(cell.devices)} devices")
+    assert rules.check(cell, rules.load()) == []
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_cell_fits_the_template(name):
+    template = Template()
+    cell = cells.build(name, template)
+    assert cell.height == template.height and cell.width % template.site_width == 0
+    for label in cell.labels:
+        if label.layer == "li1":
+            column = (label.x - template.x_offset) / template.x_pitch
+            row = (label.y - template.y_offset) / template.y_pitch
+            print(f"  {name}: pin {label.text} on track ({column:g}, {row:g})")
+            assert column == int(column) and row == int(row)
+    for device in cell.devices:
+        assert device.width >= template.min_width and device.length == template.gate_length
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_schematic_agrees_with_the_generator(name):
+    cell = cells.build(name)
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    assert ports, f"cells/{name}.spice has no .subckt {name}"
+    print(f"  {name}: {ports[1]}")
+    assert ports[1].split() == cell.ports()
+    drawn = sorted((device.model, device.width) for device in cell.devices)
+    written = sorted((model, round(float(width) * 1000)) for model, width in
+                     re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([\d.]+)", text, re.M | re.I))
+    assert drawn == written

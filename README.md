@@ -1,0 +1,58 @@
+# ul12
+
+ul12 is a 12-track standard-cell library for SKY130, designed for a 0.5 V
+supply. It exists to show, in layout that can go to silicon, how
+multiplexer-based full adders behave near threshold, compared with the kit's
+sky130_fd_sc_hd__fa_1. Every cell is generated in Python from one geometry
+core (`ulring`), which writes GDS, Magic .mag and LEF from the same list of
+rectangles.
+
+## Building and testing
+
+You need the tools of the SKY130 flow on `PATH` (Magic, Netgen, KLayout,
+ngspice, Icarus Verilog), the kit in `$PDK_ROOT`, and the `signoff` command.
+
+```
+make test
+```
+
+This sets up `.venv`, runs pytest, builds every view, extracts the cells and
+runs `signoff run signoff/ul12.toml`. `make views` runs the generators alone
+(GDS, .mag and LEF into `build/`) in a few seconds. `make lef` copies the built
+LEF over the committed `lef/` files after a layout change.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and is required. Its last line is its
+verdict, and only a last line of `SIGNOFF PASS` means that the library is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason. The file `signoff/ul12.limits.toml` is the
+specification's locked part and is never edited here.
+
+## Cells
+
+| cell | function | sites |
+|---|---|---|
+| ul12_inv_1 | Y = !A | 3 |
+| ul12_buf_2 | X = A, double output drive | 4 |
+| ul12_nand2_1 | Y = !(A & B) | 3 |
+| ul12_conb_1 | HI = 1, LO = 0 | 3 |
+| ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 |
+| ul12_fill_1, ul12_fill_2 | filler | 1, 2 |
+
+The row template (height, site, rails, pin grid, wells, implants and the
+tap distance) is `tech/ul12_template.toml`. Row cells carry no taps, so you
+must place ul12_tap_1 in every row at most 2 x 14 um apart.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ulring/ | geometry core, writers, rule checker and cell generators |
+| tech/ | template, layer table and rule table |
+| cells/ | hand-written schematics |
+| verilog/ | functional models |
+| lef/ | committed LEF, rebuilt and compared by sign-off |
+| benches/ | ngspice benches for sizing and for the design-review cases |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design notes |
