@@ -5,6 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ul12.toml
 
+# Print how long a stage took
+timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
+
 .PHONY: all setup views extract signoff test lef clean
 
 all: signoff
@@ -12,26 +15,25 @@ all: signoff
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	@$(call timed,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt)
 	touch $@
 
 # Generators alone: GDS, .mag and LEF
 views: setup
-	$(PY) -m ulring.build --out build
+	@$(call timed,$(PY) -m ulring.build --out build)
 
 # Copy freshly built LEF over the committed views
 lef: views
 	cp build/lef/ul12.lef build/lef/ul12_site.lef lef/
 
 extract: views
-	signoff extract $(CONFIG)
+	@$(call timed,signoff extract $(CONFIG))
 
 signoff: extract
-	signoff run $(CONFIG)
+	@$(call timed,signoff run $(CONFIG))
 
 test: setup
-	$(PY) -m pytest -q tests
+	@$(call timed,$(PY) -m pytest -q tests)
 	$(MAKE) signoff
 
 clean:

@@ -178,15 +178,17 @@ inverter. Its select H is held high (A != B), so CIN passes to COUT.
      - The LEF has no antenna data, and the library has no antenna diode.
      - ``s4_antenna.sp``, arithmetic only. The kit's ``sky130A.tech`` gives
        met1 a sidewall ratio of 400 without a diode, a thickness of 0.36 um
-       and a partial model, so each layer is checked alone. A ul12_inv_1
-       input has 0.252 um\ :sup:`2` of gate, which allows 100.8
+       and a partial model, so each layer is checked alone. An inverter input
+       of 0.42/1.26 um has 0.252 um\ :sup:`2` of gate, which allows 100.8
        um\ :sup:`2` of sidewall, or 140 um of minimum-width met1 (94 um of
        li1 at ratio 75). A single 0.42 um gate allows 35 um of met1.
      - holds
      - The LEF writer writes ANTENNAGATEAREA and ANTENNADIFFAREA for every
        signal pin from the drawn devices, in ``ulring/lef.py`` with its
-       antenna tests in ``tests/test_lef.py``. Not built yet: the
-       ul12_diode_1 cell.
+       antenna tests in ``tests/test_lef.py``. The ul12_diode_1 cell (LEF
+       class CORE ANTENNACELL, 0.4032 um\ :sup:`2` of n+ diffusion on pin
+       DIODE) is drawn and signed off with the first row. Its Liberty view
+       comes with the characteriser.
    * - S5
      - The chain's rows (stage 16 settles within 10 % of its rail) can pass
        with little of the 30 mV restoring margin.

@@ -465,4 +465,61 @@ MACRO ul12_conb_1
   END VNB
 END ul12_conb_1
 
+MACRO ul12_diode_1
+  CLASS CORE ANTENNACELL ;
+  FOREIGN ul12_diode_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ul12site ;
+  PIN DIODE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.403200 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.205 0.540 0.715 1.210 ;
+        RECT 0.145 0.560 0.775 2.295 ;
+    END
+  END DIODE
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.920 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.920 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.900 1.110 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.900 ;
+    END
+  END VNB
+END ul12_diode_1
+
 END LIBRARY

@@ -55,3 +55,15 @@ def test_schematic_agrees_with_the_generator(name):
     written = sorted((model, round(float(width) * 1000)) for model, width in
                      re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([\d.]+)", text, re.M | re.I))
     assert drawn == written
+
+
+def test_diode_abstract():
+    from ulring import lef
+    from ulring.tech import layers
+    cell = cells.build("ul12_diode_1")
+    text = lef.macro_text(cell, Template(), layers())
+    print("  " + "\n  ".join(line for line in text.splitlines() if "CLASS" in line or "ANTENNA" in line))
+    assert "CLASS CORE ANTENNACELL ;" in text
+
+    # 0.63 um x 0.64 um of n+ diffusion
+    assert "ANTENNADIFFAREA 0.403200 ;" in text

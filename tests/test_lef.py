@@ -321,8 +321,8 @@ def test_pin_without_shape_fails():
 def test_unknown_class_fails():
     print("checking an unknown class")
     cell = sample_cell()
-    cell.kind = "CORE ANTENNACELL"
-    with pytest.raises(lef.LefError, match="class 'CORE ANTENNACELL' is not one of CORE, CORE WELLTAP, CORE SPACER"):
+    cell.kind = "CORE TIEHIGH"
+    with pytest.raises(lef.LefError, match="class 'CORE TIEHIGH' is not one of CORE, CORE WELLTAP, CORE SPACER, CORE ANTENNACELL"):
         lef.macro_text(cell, TEMPLATE, LAYERS)
 
 

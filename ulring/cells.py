@@ -86,6 +86,7 @@ def tap_1(template):
     return cell
 
 
+DIODE_LVTN = 180
 TAP_LOW = 580
 TAP_LENGTH = 420
 
@@ -215,6 +216,7 @@ WIDTHS = {
     "ul12_nand2_1": {"n": 640, "p": 420},
     "ul12_buf_2": {"n": 640, "p": 420},
     "ul12_conb_1": {"n": 420, "p": 420},
+    "ul12_diode_1": 640,
 }
 
 
@@ -338,6 +340,33 @@ def conb_1(template):
     return cell
 
 
+def diode_1(template):
+    """Antenna diode: n+ diffusion in the substrate, its cathode on pin DIODE."""
+    width = WIDTHS["ul12_diode_1"]
+    cell = frame(template, "ul12_diode_1", 2, "CORE ANTENNACELL")
+
+    # Keep lvtn off the diode, which would make it an lvt diode, but keep the edge band that neighbours meet
+    stripe = next(rect for rect in cell.rects if rect.layer == "lvtn")
+    cell.rects.remove(stripe)
+    cell.add("lvtn", 0, 0, cell.width, template.edge_band)
+    x0, x1 = DIFF_EDGE + 10, cell.width - DIFF_EDGE - 10
+    y0 = template.edge_band + DIODE_LVTN
+    cell.add("diff", x0, y0, x1, y0 + width, "DIODE")
+    cell.add("areaid.diode", x0, y0, x1, y0 + width)
+    spans = [(x0 + LICON_DIFF_END, x0 + LICON_DIFF_END + CONTACT), (x1 - LICON_DIFF_END - CONTACT, x1 - LICON_DIFF_END)]
+    for span in spans:
+        for number in range(2):
+            y = y0 + LICON_DIFF_END + number * 2 * CONTACT
+            cell.add("licon1", span[0], y, span[1], y + CONTACT, "DIODE")
+    top = y0 + LICON_DIFF_END + 3 * CONTACT + LI_END
+    cell.add("li1", spans[0][0], y0 + LICON_DIFF_END - LI_END, spans[1][1], top, "DIODE")
+    cell.add("li1", template.track_x(0) - CONTACT // 2, y0, template.track_x(1) + CONTACT // 2, template.track_y(6) + CONTACT // 2, "DIODE")
+
+    pin(cell, template, "DIODE", 0, 6, "INPUT")
+    power_pins(cell, template)
+    return cell
+
+
 CELLS = {
     "ul12_tap_1": tap_1,
     "ul12_fill_1": lambda template: fill(template, 1),
@@ -346,6 +375,7 @@ CELLS = {
     "ul12_nand2_1": nand2_1,
     "ul12_buf_2": buf_2,
     "ul12_conb_1": conb_1,
+    "ul12_diode_1": diode_1,
 }
 
 

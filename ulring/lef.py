@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .geometry import Rect
 
-CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
+CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER", "CORE ANTENNACELL")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "CLOCK", "POWER", "GROUND")
 ROUTING = ("li1", "met1")
@@ -131,7 +131,7 @@ def pin_lines(cell, pin, layers):
         area = gate_area(cell, pin)
         if area:
             lines.append(f"    ANTENNAGATEAREA {square_um(area)} ;")
-    if pin.direction == "OUTPUT":
+    if pin.direction in ("INPUT", "OUTPUT"):
         area = diff_area(cell, pin)
         if area:
             lines.append(f"    ANTENNADIFFAREA {square_um(area)} ;")

@@ -9,7 +9,7 @@ from .tech import Template, layers as read_layers
 SCALE = 5
 LABEL_HALF = 17
 IMPLIED = {"npc", "areaid.standardc", "prBoundary"}
-DRAWN = {"nwell", "pwell", "diff", "tap", "poly", "licon1", "nsdm", "psdm", "lvtn", "li1", "mcon", "met1"}
+DRAWN = {"nwell", "pwell", "diff", "tap", "poly", "licon1", "nsdm", "psdm", "lvtn", "li1", "mcon", "met1", "areaid.diode"}
 LABEL_TYPES = {"li1": "locali", "met1": "metal1", "nwell": "nwell", "pwell": "pwell"}
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "bidirectional"}
 USES = {"SIGNAL": "signal", "POWER": "power", "GROUND": "ground"}
@@ -76,9 +76,12 @@ def paint(grid):
     grid.check(licon & ~li1, "licon1 is not covered by li1")
     grid.check(mcon & ~(li1 & met1), "mcon is not covered by both li1 and met1")
 
-    # Split diffusion by implant
+    # Split diffusion by implant and diode marker
     gate = poly & diff
     plain = ~poly & ~licon
+    diode = diff & nsdm & grid["areaid.diode"]
+    grid.check(grid["areaid.diode"] & (poly | psdm), "the diode marker lies over poly or psdm")
+    diff = diff & ~diode
     return {
         "nwell": grid["nwell"],
         "pwell": grid["pwell"],
@@ -89,6 +92,8 @@ def paint(grid):
         "ndiff": diff & nsdm & plain,
         "pdiff": diff & psdm & plain,
         "ndiffc": diff & nsdm & licon,
+        "ndiode": diode & ~licon,
+        "ndiodec": diode & licon,
         "pdiffc": diff & psdm & licon,
         "nsubdiff": tap & nsdm & ~licon,
         "psubdiff": tap & psdm & ~licon,

@@ -27,3 +27,6 @@ endmodule
 
 module ul12_fill_2 ();
 endmodule
+
+module ul12_diode_1 (input DIODE);
+endmodule

@@ -37,6 +37,7 @@ specification's locked part and is never edited here.
 | ul12_buf_2 | X = A, double output drive | 4 |
 | ul12_nand2_1 | Y = !(A & B) | 3 |
 | ul12_conb_1 | HI = 1, LO = 0 | 3 |
+| ul12_diode_1 | antenna diode on DIODE | 2 |
 | ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 |
 | ul12_fill_1, ul12_fill_2 | filler | 1, 2 |
 
