@@ -12,7 +12,7 @@ POLY_LICON = 50
 POLY_LICON_END = 80
 POLY_ENDCAP = 130
 DIFF_EDGE = 135
-MCON_PITCH = 340
+FIRST_CONTACT = DIFF_EDGE + LICON_DIFF
 
 
 def frame(template, name, sites, kind="CORE", logic=True):
@@ -179,6 +179,12 @@ class Row:
         return min(rect.y0 for rect in straps), max(rect.y1 for rect in straps)
 
 
+def device_rows(cell, template, start, count, width):
+    """Contact and gate slots from x = start, with an nfet row and a pfet row over them."""
+    spans = slots(start, count)
+    return spans, Row(cell, template, "n", spans, width["n"]), Row(cell, template, "p", spans, width["p"])
+
+
 def gate(cell, template, span, low, high, net=None):
     """A poly gate from below low to above high, the diffusion edges it crosses."""
     cell.add("poly", span[0], low - POLY_ENDCAP, span[1], high + POLY_ENDCAP, net)
@@ -223,16 +229,14 @@ WIDTHS = {
 def inv_1(template):
     width = WIDTHS["ul12_inv_1"]
     cell = frame(template, "ul12_inv_1", 3)
-    spans = slots(175, 3)
-    lower = Row(cell, template, "n", spans, width["n"])
-    upper = Row(cell, template, "p", spans, width["p"])
+    spans, lower, upper = device_rows(cell, template, FIRST_CONTACT, 3, width)
     lower.draw(0, 2, ["VGND", None, "Y"], {1: "A"})
     upper.draw(0, 2, ["VPWR", None, "Y"], {1: "A"})
     lower.rail(0, "VGND")
     upper.rail(0, "VPWR")
     gate(cell, template, spans[1], lower.y0, upper.y1, "A")
     poly_contact(cell, template, 255, spans[1], "A", reach=(145, 425))
-    cell.add("li1", *spans[2][:1], lower.strap_of(2)[0], spans[2][1], upper.strap_of(2)[1], "Y")
+    cell.add("li1", spans[2][0], lower.strap_of(2)[0], spans[2][1], upper.strap_of(2)[1], "Y")
 
     pin(cell, template, "A", 0, 5, "INPUT")
     pin(cell, template, "Y", 1, 3, "OUTPUT")
@@ -243,9 +247,7 @@ def inv_1(template):
 def nand2_1(template):
     width = WIDTHS["ul12_nand2_1"]
     cell = frame(template, "ul12_nand2_1", 3)
-    spans = slots(175, 5)
-    lower = Row(cell, template, "n", spans, width["n"])
-    upper = Row(cell, template, "p", spans, width["p"])
+    spans, lower, upper = device_rows(cell, template, FIRST_CONTACT, 5, width)
     lower.draw(0, 4, ["VGND", None, "n0", None, "Y"], {1: "B", 3: "A"}, bare=(2,))
     upper.draw(0, 4, ["VPWR", None, "Y", None, "VPWR"], {1: "B", 3: "A"})
     lower.rail(0, "VGND")
@@ -272,9 +274,8 @@ def nand2_1(template):
 def buf_2(template):
     width = WIDTHS["ul12_buf_2"]
     cell = frame(template, "ul12_buf_2", 4)
-    spans = slots(205, 7)
-    lower = Row(cell, template, "n", spans, width["n"])
-    upper = Row(cell, template, "p", spans, width["p"])
+    # Start 30 nm further right than the other cells so that the X column lies on the 1.15 um track
+    spans, lower, upper = device_rows(cell, template, FIRST_CONTACT + 30, 7, width)
     lower.draw(0, 6, ["a_n", None, "VGND", None, "X", None, "VGND"], {1: "A", 3: "a_n", 5: "a_n"})
     upper.draw(0, 6, ["a_n", None, "VPWR", None, "X", None, "VPWR"], {1: "A", 3: "a_n", 5: "a_n"})
     for index in (2, 6):
@@ -313,9 +314,7 @@ def conb_1(template):
     """Tie cell: the pfet's gate is LO and the nfet's gate is HI."""
     width = WIDTHS["ul12_conb_1"]
     cell = frame(template, "ul12_conb_1", 3)
-    spans = slots(175, 5)
-    lower = Row(cell, template, "n", spans, width["n"])
-    upper = Row(cell, template, "p", spans, width["p"])
+    spans, lower, upper = device_rows(cell, template, FIRST_CONTACT, 5, width)
     lower.draw(0, 2, ["VGND", None, "LO"], {1: "HI"})
     upper.draw(2, 4, [None, None, "HI", None, "VPWR"], {3: "LO"})
     lower.rail(0, "VGND")
