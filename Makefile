@@ -8,7 +8,7 @@ CONFIG := signoff/ul12.toml
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract signoff test lef clean
+.PHONY: all setup views extract signoff test lef sizing clean
 
 all: signoff
 
@@ -35,6 +35,10 @@ signoff: extract
 test: setup
 	@$(call timed,$(PY) -m pytest -q tests)
 	$(MAKE) signoff
+
+# Row-cell sizing benches at tt and ss
+sizing: setup
+	@$(call timed,$(PY) benches/sizing/run.py)
 
 clean:
 	rm -rf build

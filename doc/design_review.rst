@@ -127,7 +127,7 @@ was then run as the shortest deck that decides it: one block, one corner,
 schematic level, hand-written netlists in ``benches/review``. Every deck sets
 gmin to 1e-15 S. The multiplexer in S1, S2 and S5 has the review's minimum
 sizes: 0.42 um pass devices, a 0.42 um keeper and a 0.42/0.84 um restoring
-inverter. Its select H is held high (A != B), so CIN passes to COUT.
+inverter. Drivers and loads are ul12_inv_1 at the widths of its schematic. Its select H is held high (A != B), so CIN passes to COUT.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,10 @@ inverter. Its select H is held high (A != B), so CIN passes to COUT.
      - Liberty tables for CIN come from an ideal ramp, but in a block CIN is
        driven by a cell.
      - ``s1_cin_driver.sp``, tt, 25 C, A high, CIN falling. Driven by a
-       ul12_inv_1 (0.42/1.26 um), the CIN pin falls in 6.1 ns (80 % to
-       20 %) and COUT crosses 50 % 165 ns after the pin. From an ideal ramp
-       of the same slew COUT takes 19.6 ns, 8.4 times less. COUT_N takes
-       239 ns against 64 ns.
+       ul12_inv_1 (1.10/0.42 um), the CIN pin falls in 2.1 ns (80 % to
+       20 %) and COUT crosses 50 % 37.6 ns after the pin. From an ideal ramp
+       of the same slew COUT takes 17.0 ns, 2.2 times less. COUT_N takes
+       95.9 ns against 60.4 ns.
      - holds
      - Every channel input is characterised behind its own ul12_inv_1, delays
        are measured from the pin, and the datasheet states the permitted
@@ -178,10 +178,10 @@ inverter. Its select H is held high (A != B), so CIN passes to COUT.
      - The LEF has no antenna data, and the library has no antenna diode.
      - ``s4_antenna.sp``, arithmetic only. The kit's ``sky130A.tech`` gives
        met1 a sidewall ratio of 400 without a diode, a thickness of 0.36 um
-       and a partial model, so each layer is checked alone. An inverter input
-       of 0.42/1.26 um has 0.252 um\ :sup:`2` of gate, which allows 100.8
-       um\ :sup:`2` of sidewall, or 140 um of minimum-width met1 (94 um of
-       li1 at ratio 75). A single 0.42 um gate allows 35 um of met1.
+       and a partial model, so each layer is checked alone. The ul12_inv_1
+       input (1.10/0.42 um) has 0.228 um\ :sup:`2` of gate, which allows
+       91.2 um\ :sup:`2` of sidewall, or 127 um of minimum-width met1 (85 um
+       of li1 at ratio 75). A single 0.42 um gate allows 35 um of met1.
      - holds
      - The LEF writer writes ANTENNAGATEAREA and ANTENNADIFFAREA for every
        signal pin from the drawn devices, in ``ulring/lef.py`` with its
@@ -204,10 +204,10 @@ inverter. Its select H is held high (A != B), so CIN passes to COUT.
        to exceed the switching point by at least 30 mV, at tt and ss. Not
        built yet: the rising-restore bench of the MUXFA issue and that row.
 
-Note that in S1 the driven pin is still at 28 mV when COUT crosses 50 %, so
-the pass device fights the keeper with that much less gate drive than from an
-ideal source. At 0.5 V this is enough to slow the edge eightfold, and no table
-made from an ideal ramp contains it.
+Note that in S1 the driven pin is still at 12 mV when COUT crosses 50 %,
+because the driver's nfet is in series with the pass device against the
+keeper. At 0.5 V this slows the edge more than twofold, and no table made
+from an ideal ramp contains it.
 
 In S2 the CIN source supplies 1.58 fJ of the 6.18 fJ that the edge draws in
 total. The node takes 5 fC, and CIN supplies at least 3.16 fC of it, so the

@@ -159,7 +159,7 @@ MACRO ul12_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
+    ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.705 0.425 2.035 ;
@@ -168,12 +168,12 @@ MACRO ul12_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.280900 ;
+    ANTENNADIFFAREA 0.402800 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.325 0.775 0.995 ;
+        RECT 0.605 0.385 0.775 1.395 ;
         RECT 0.605 3.365 0.775 3.695 ;
-        RECT 0.605 0.325 0.775 3.695 ;
+        RECT 0.605 0.385 0.775 3.695 ;
     END
   END Y
   PIN VPWR
@@ -196,8 +196,8 @@ MACRO ul12_inv_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.325 0.345 0.995 ;
-        RECT 0.175 0.000 0.345 0.995 ;
+        RECT 0.175 0.385 0.345 1.395 ;
+        RECT 0.175 0.000 0.345 1.395 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -230,7 +230,7 @@ MACRO ul12_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
+    ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
         RECT 0.945 1.705 1.235 2.035 ;
@@ -239,7 +239,7 @@ MACRO ul12_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
+    ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.705 0.425 2.035 ;
@@ -248,12 +248,12 @@ MACRO ul12_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.287200 ;
+    ANTENNADIFFAREA 0.409100 ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.325 1.205 0.995 ;
+        RECT 1.035 0.385 1.205 1.395 ;
         RECT 0.605 3.365 0.775 3.695 ;
-        RECT 1.035 0.325 1.205 1.535 ;
+        RECT 1.035 0.385 1.205 1.535 ;
         RECT 0.605 1.365 1.205 1.535 ;
         RECT 0.605 1.365 0.775 3.695 ;
     END
@@ -280,8 +280,8 @@ MACRO ul12_nand2_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.325 0.345 0.995 ;
-        RECT 0.175 0.000 0.345 0.995 ;
+        RECT 0.175 0.385 0.345 1.395 ;
+        RECT 0.175 0.000 0.345 1.395 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -314,7 +314,7 @@ MACRO ul12_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
+    ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.705 0.455 2.035 ;
@@ -323,12 +323,12 @@ MACRO ul12_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.296800 ;
+    ANTENNADIFFAREA 0.425600 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.325 1.235 0.995 ;
+        RECT 1.065 0.385 1.235 1.395 ;
         RECT 1.065 3.365 1.235 3.695 ;
-        RECT 1.065 0.325 1.235 3.695 ;
+        RECT 1.065 0.385 1.235 3.695 ;
     END
   END X
   PIN VPWR
@@ -353,10 +353,10 @@ MACRO ul12_buf_2
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.635 0.325 0.805 0.995 ;
-        RECT 1.495 0.325 1.665 0.995 ;
-        RECT 0.635 0.000 0.805 0.995 ;
-        RECT 1.495 0.000 1.665 0.995 ;
+        RECT 0.635 0.385 0.805 1.395 ;
+        RECT 1.495 0.385 1.665 1.395 ;
+        RECT 0.635 0.000 0.805 1.395 ;
+        RECT 1.495 0.000 1.665 1.395 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
     END
@@ -379,13 +379,11 @@ MACRO ul12_buf_2
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.205 0.325 0.375 0.995 ;
+      RECT 0.205 0.385 0.375 1.395 ;
       RECT 0.205 3.365 0.375 3.695 ;
       RECT 1.440 1.705 1.610 2.035 ;
-      RECT 0.205 0.995 0.375 1.245 ;
-      RECT 0.205 3.115 0.375 3.365 ;
     LAYER met1 ;
-      RECT 0.175 0.975 0.405 3.385 ;
+      RECT 0.175 1.085 0.405 3.675 ;
       RECT 0.175 1.725 1.640 2.015 ;
   END
 END ul12_buf_2

@@ -13,6 +13,8 @@ POLY_LICON_END = 80
 POLY_ENDCAP = 130
 DIFF_EDGE = 135
 FIRST_CONTACT = DIFF_EDGE + LICON_DIFF
+M1_MCON = 30
+M1_MCON_END = 60
 
 
 def frame(template, name, sites, kind="CORE", logic=True):
@@ -114,6 +116,7 @@ class Row:
 
     def __init__(self, cell, template, polarity, spans, width):
         self.cell, self.template, self.polarity, self.spans, self.width = cell, template, polarity, spans, width
+        self.cuts, self.straps = {}, {}
         if width < template.min_width:
             raise ValueError(f"{cell.name}: a {width} nm {polarity}fet is below the template's least width of {template.min_width} nm")
         if polarity == "n":
@@ -157,12 +160,12 @@ class Row:
         span = count * CONTACT + (count - 1) * CONTACT
         bottom = self.y0 + (self.width - span) // 2
         bottom -= bottom % 5
-        for number in range(count):
-            y = bottom + number * 2 * CONTACT
+        self.cuts[index] = [bottom + number * 2 * CONTACT for number in range(count)]
+        for y in self.cuts[index]:
             self.cell.add("licon1", x0, y, x1, y + CONTACT, net)
-        self.cell.add("li1", x0, bottom - LI_END, x1, bottom + span + LI_END, net)
-        self.strap = (bottom - LI_END, bottom + span + LI_END)
-        return self.strap
+        self.straps[index] = (bottom - LI_END, bottom + span + LI_END)
+        low, high = self.straps[index]
+        self.cell.add("li1", x0, low, x1, high, net)
 
     def rail(self, index, net):
         """Strap a contact column to its rail."""
@@ -174,9 +177,7 @@ class Row:
             self.cell.add("li1", x0, low, x1, self.template.height, net)
 
     def strap_of(self, index):
-        x0, x1 = self.spans[index]
-        straps = [rect for rect in self.cell.on("li1") if rect.x0 == x0 and rect.x1 == x1 and self.y0 - LI_END - CONTACT <= rect.y0 <= self.y1]
-        return min(rect.y0 for rect in straps), max(rect.y1 for rect in straps)
+        return self.straps[index]
 
 
 def device_rows(cell, template, start, count, width):
@@ -218,9 +219,9 @@ def mcon(cell, x0, y0, net):
 # Cells
 
 WIDTHS = {
-    "ul12_inv_1": {"n": 640, "p": 420},
-    "ul12_nand2_1": {"n": 640, "p": 420},
-    "ul12_buf_2": {"n": 640, "p": 420},
+    "ul12_inv_1": {"n": 1100, "p": 420},
+    "ul12_nand2_1": {"n": 1100, "p": 420},
+    "ul12_buf_2": {"n": 1100, "p": 420},
     "ul12_conb_1": {"n": 420, "p": 420},
     "ul12_diode_1": 640,
 }
@@ -291,18 +292,15 @@ def buf_2(template):
     poly_contact(cell, template, spans[5][1], spans[5], "a_n")
     cell.add("li1", spans[4][0], lower.strap_of(4)[0], spans[4][1], upper.strap_of(4)[1], "X")
 
-    # Carry a_n from the first stage's drains to the bridge on met1
-    low, high = lower.strap_of(0)[1], upper.strap_of(0)[0]
-    contact_y = template.contact_y - CONTACT // 2
+    # Carry a_n from the first stage's drains to the bridge on met1, with each mcon stacked on a licon
     x0 = spans[0][0]
-    cell.add("li1", x0, low, x0 + CONTACT, low + LI_END + CONTACT, "a_n")
-    cell.add("li1", x0, high - LI_END - CONTACT, x0 + CONTACT, high, "a_n")
-    bottom, top = low + LI_END // 2, high - LI_END // 2 - CONTACT
-    mcon(cell, x0, bottom, "a_n")
-    mcon(cell, x0, top, "a_n")
+    bottom, top = max(lower.cuts[0]), min(upper.cuts[0])
+    contact_y = template.contact_y - CONTACT // 2
+    for y in (bottom, top):
+        mcon(cell, x0, y, "a_n")
     mcon(cell, spans[5][1], contact_y, "a_n")
-    cell.add("met1", x0 - 30, bottom - 60, x0 + CONTACT + 30, top + CONTACT + 60, "a_n")
-    cell.add("met1", x0 - 30, contact_y - 60, spans[5][1] + CONTACT + 30, contact_y + CONTACT + 60, "a_n")
+    cell.add("met1", x0 - M1_MCON, bottom - M1_MCON_END, x0 + CONTACT + M1_MCON, top + CONTACT + M1_MCON_END, "a_n")
+    cell.add("met1", x0 - M1_MCON, contact_y - M1_MCON_END, spans[5][1] + CONTACT + M1_MCON, contact_y + CONTACT + M1_MCON_END, "a_n")
 
     pin(cell, template, "A", 0, 5, "INPUT")
     pin(cell, template, "X", 2, 3, "OUTPUT")

@@ -15,9 +15,10 @@ Xinvn y_n y vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 Xinvp y_n y vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 
+* ul12_inv_1 at the widths of cells/ul12_inv_1.spice
 .subckt inv1 a y vpwr vgnd
-Xn y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-Xp y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+Xn y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1.10 l=0.15
+Xp y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
 * the load inverter has its own supply so that VPWR is the multiplexer alone

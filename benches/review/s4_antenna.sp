@@ -10,8 +10,8 @@ Rref ref 0 1k
 set num_threads=1
 op
 
-* gate area of the input
-let gate_area = (0.42 + 1.26) * 0.15
+* gate area of the input, as in ANTENNAGATEAREA of pin A in lef/ul12.lef
+let gate_area = (1.10 + 0.42) * 0.15
 
 * longest minimum-width met1 and li1 wires on that gate
 let met1_side_limit = 400 * gate_area

@@ -14,12 +14,13 @@ CL x 0 10f
 dc VA 0 0.5 0.0005
 meas dc m_vsw when v(x0.a_n)=v(a)
 let vsw = m_vsw
-tran 0.1n 10m
+print vsw
+* max step 10 us: the 1 ns ramp is a breakpoint, the edges are step-controlled
+tran 1n 10m 0 10u
 meas tran m_tplh trig v(a) val=0.25 rise=1 targ v(x) val=0.25 rise=1
 meas tran m_tphl trig v(a) val=0.25 fall=1 targ v(x) val=0.25 fall=1
 let tplh = m_tplh
 let tphl = m_tphl
-print vsw
 print tplh
 print tphl
 .endc
