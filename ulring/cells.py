@@ -15,6 +15,9 @@ DIFF_EDGE = 135
 FIRST_CONTACT = DIFF_EDGE + LICON_DIFF
 M1_MCON = 30
 M1_MCON_END = 60
+TAP_LOW = 580
+TAP_LENGTH = 420
+DIODE_LVTN = 180
 
 
 def frame(template, name, sites, kind="CORE", logic=True):
@@ -67,14 +70,17 @@ def fill(template, sites):
 def tap_1(template):
     """Substrate tap to VGND in the lower band, n-well tap to VPWR in the upper band."""
     cell = frame(template, "ul12_tap_1", 1, "CORE WELLTAP", logic=False)
+
+    # Reverse the implant bands between edge bands that match the logic cells
     band, height = template.edge_band, template.height
     cell.add("nsdm", 0, 0, cell.width, band)
     cell.add("lvtn", 0, 0, cell.width, band)
     cell.add("psdm", 0, band, cell.width, template.implant_edge - template.tap_clearance)
     cell.add("nsdm", 0, template.implant_edge + template.tap_clearance, cell.width, height - band)
     cell.add("psdm", 0, height - band, cell.width, height)
+
+    # Draw one contacted tap in each band
     x0 = template.track_x(0) - CONTACT // 2
-    height = template.height
     for net, bottom, top in ((template.ground, TAP_LOW, TAP_LOW + TAP_LENGTH), (template.power, height - TAP_LOW - TAP_LENGTH, height - TAP_LOW)):
         cell.add("tap", x0, bottom, x0 + CONTACT, top, net)
         middle = (bottom + top) // 2 - CONTACT // 2
@@ -88,14 +94,9 @@ def tap_1(template):
     return cell
 
 
-DIODE_LVTN = 180
-TAP_LOW = 580
-TAP_LENGTH = 420
-
-
 # Device rows
 
-def slots(start, count):
+def slots(start, count, length):
     """x spans of alternating contact and gate columns, the first a contact at start."""
     spans, x = [], start
     for index in range(count):
@@ -103,12 +104,9 @@ def slots(start, count):
             spans.append((x, x + CONTACT))
             x += CONTACT + LICON_GATE
         else:
-            spans.append((x, x + GATE_LENGTH))
-            x += GATE_LENGTH + LICON_GATE
+            spans.append((x, x + length))
+            x += length + LICON_GATE
     return spans
-
-
-GATE_LENGTH = 150
 
 
 class Row:
@@ -182,7 +180,7 @@ class Row:
 
 def device_rows(cell, template, start, count, width):
     """Contact and gate slots from x = start, with an nfet row and a pfet row over them."""
-    spans = slots(start, count)
+    spans = slots(start, count, template.gate_length)
     return spans, Row(cell, template, "n", spans, width["n"]), Row(cell, template, "p", spans, width["p"])
 
 
