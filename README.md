@@ -19,7 +19,9 @@ make test
 This sets up `.venv`, runs pytest, builds every view, extracts the cells and
 runs `signoff run signoff/ul12.toml`. `make views` runs the generators alone
 (GDS, .mag and LEF into `build/`) in a few seconds. `make lef` copies the built
-LEF over the committed `lef/` files after a layout change.
+LEF over the committed `lef/` files after a layout change, and `make sizing`
+reruns the ngspice benches that sized the logic cells (see
+`doc/row_cell_sizing.rst`).
 
 ## Sign-off
 
@@ -31,15 +33,20 @@ specification's locked part and is never edited here.
 
 ## Cells
 
-| cell | function | sites |
-|---|---|---|
-| ul12_inv_1 | Y = !A | 3 |
-| ul12_buf_2 | X = A, double output drive | 4 |
-| ul12_nand2_1 | Y = !(A & B) | 3 |
-| ul12_conb_1 | HI = 1, LO = 0 | 3 |
-| ul12_diode_1 | antenna diode on DIODE | 2 |
-| ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 |
-| ul12_fill_1, ul12_fill_2 | filler | 1, 2 |
+| cell | function | pins | sites |
+|---|---|---|---|
+| ul12_inv_1 | Y = !A | A, Y | 3 |
+| ul12_buf_2 | X = A, double output drive | A, X | 4 |
+| ul12_nand2_1 | Y = !(A & B) | A, B, Y | 3 |
+| ul12_conb_1 | HI = 1, LO = 0 | HI, LO | 3 |
+| ul12_diode_1 | antenna diode | DIODE | 2 |
+| ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | | 1 |
+| ul12_fill_1, ul12_fill_2 | filler | | 1, 2 |
+
+Every cell also has VPWR, VGND, VPB and VNB, in that order after its signal
+pins. Signal pins are on li1 at crossings of the 0.46 um by 0.34 um track
+grid, and the rails are met1, 0.48 um wide, on the cell's top and bottom
+edges.
 
 The row template (height, site, rails, pin grid, wells, implants and the
 tap distance) is `tech/ul12_template.toml`. Row cells carry no taps, so you
