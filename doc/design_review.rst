@@ -56,7 +56,7 @@ repository. The others name the part that will cover them.
      - high
      - gmin is 1e-15 S, stated once in the [spice] options of
        ``signoff/ul12.toml``, and the characteriser reads it from there.
-     - The [spice] options of ``signoff/ul12.toml`` in this issue. Not built
+     - The [spice] options of ``signoff/ul12.toml``. Not built
        yet: the characteriser's test that it uses those options, and a run at
        both gmin values.
    * - R4
@@ -83,7 +83,7 @@ repository. The others name the part that will cover them.
      - medium
      - ``make views`` runs the generators alone and is the build of each
        fault.
-     - ``make views`` in this issue. Not built yet: the [[fault]] entries of
+     - ``make views``. Not built yet: the [[fault]] entries of
        the MUXFA and ERMUX issues.
    * - R7
      - In ul12_fa10_1 CIN reaches COUT through one unrestored nfet. COUT never
@@ -117,7 +117,10 @@ repository. The others name the part that will cover them.
      - medium (not yet shown)
      - The first build times every stage on this machine, and the plan is
        revised where a stage is over its budget.
-     - Stage times in the closing note of this issue.
+     - Stage times measured by ``CI=true bash .ci/run`` on this machine, with
+       every stage under its budget (set-up 17 s, pytest 21 s, views 11 s,
+       extraction 2 s, sign-off 25 s on 8 cores; 77 s in all on 2 cores).
+       Characterisation and the block are not built yet.
 
 Second review
 -------------
