@@ -108,6 +108,15 @@ rise delay (tplh)                                104 ns           11.5 us
 fall delay (tphl)                                120 ns           11.4 us
 ============================  =================  ===============  ===============
 
+Deck ``ul12_buf_2_stages.cir`` is a second estimate of these delays. It
+writes the buffer out from its devices, with each pair of output fingers as
+one device of twice the width, and adds the two stages' delays, each measured
+on its own edge (X rises after a_n falls). ``make sizing`` gives 106 ns rise
+and 120 ns fall at tt, and 10.6 us rise and 11.2 us fall at ss, within 2 % of
+the whole cell at tt and 8 % at ss. The wide device makes the difference at
+ss: with the fingers written as two devices each, the same deck gave
+11.51 us rise and 11.37 us fall at ss, equal to the whole cell.
+
 ul12_conb_1
 -----------
 
