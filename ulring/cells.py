@@ -20,8 +20,9 @@ TAP_LENGTH = 420
 DIODE_LVTN = 180
 
 
-def frame(template, name, sites, kind="CORE", logic=True):
-    """Outline, rails, well, implants and markers shared by every row cell."""
+def frame(template, name, sites, kind="CORE", logic=True, lvtn="stripe"):
+    """Outline, rails, well, implants and markers shared by every row cell. lvtn is "stripe" over the
+    nfet region, or "edge" for the bottom band alone, which cells without nfets keep for their neighbours."""
     width, height = sites * template.site_width, template.height
     cell = Cell(name, width, height, kind)
     half_rail, half_li = template.rail_width // 2, template.rail_li_width // 2
@@ -41,8 +42,11 @@ def frame(template, name, sites, kind="CORE", logic=True):
     if logic:
         cell.add("nsdm", 0, 0, width, template.implant_edge)
         cell.add("psdm", 0, template.implant_edge, width, height)
-        cell.add("lvtn", 0, template.lvtn_bottom, width, template.lvtn_top)
         cell.add("npc", 0, template.npc_bottom, width, template.npc_top)
+    if lvtn == "stripe":
+        cell.add("lvtn", 0, template.lvtn_bottom, width, template.lvtn_top)
+    else:
+        cell.add("lvtn", 0, 0, width, template.edge_band)
 
     # Mark the outline
     cell.add("areaid.standardc", 0, 0, width, height)
@@ -69,12 +73,11 @@ def fill(template, sites):
 
 def tap_1(template):
     """Substrate tap to VGND in the lower band, n-well tap to VPWR in the upper band."""
-    cell = frame(template, "ul12_tap_1", 1, "CORE WELLTAP", logic=False)
+    cell = frame(template, "ul12_tap_1", 1, "CORE WELLTAP", logic=False, lvtn="edge")
 
     # Reverse the implant bands between edge bands that match the logic cells
     band, height = template.edge_band, template.height
     cell.add("nsdm", 0, 0, cell.width, band)
-    cell.add("lvtn", 0, 0, cell.width, band)
     cell.add("psdm", 0, band, cell.width, template.implant_edge - template.tap_clearance)
     cell.add("nsdm", 0, template.implant_edge + template.tap_clearance, cell.width, height - band)
     cell.add("psdm", 0, height - band, cell.width, height)
@@ -338,12 +341,8 @@ def conb_1(template):
 def diode_1(template):
     """Antenna diode: n+ diffusion in the substrate, its cathode on pin DIODE."""
     width = WIDTHS["ul12_diode_1"]
-    cell = frame(template, "ul12_diode_1", 2, "CORE ANTENNACELL")
-
-    # Keep lvtn off the diode, which would make it an lvt diode, but keep the edge band that neighbours meet
-    stripe = next(rect for rect in cell.rects if rect.layer == "lvtn")
-    cell.rects.remove(stripe)
-    cell.add("lvtn", 0, 0, cell.width, template.edge_band)
+    # Keep lvtn off the diode, which would make it an lvt diode
+    cell = frame(template, "ul12_diode_1", 2, "CORE ANTENNACELL", lvtn="edge")
     x0, x1 = DIFF_EDGE + 10, cell.width - DIFF_EDGE - 10
     y0 = template.edge_band + DIODE_LVTN
     cell.add("diff", x0, y0, x1, y0 + width, "DIODE")
