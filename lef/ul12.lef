@@ -162,7 +162,8 @@ MACRO ul12_inv_1
     ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.705 0.425 2.035 ;
+        RECT 0.145 1.705 0.325 2.035 ;
+        RECT 0.145 1.705 0.315 2.635 ;
     END
   END A
   PIN Y
@@ -233,7 +234,8 @@ MACRO ul12_nand2_1
     ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.705 1.235 2.035 ;
+        RECT 1.055 1.705 1.235 2.035 ;
+        RECT 1.065 1.705 1.235 2.635 ;
     END
   END A
   PIN B
@@ -242,7 +244,8 @@ MACRO ul12_nand2_1
     ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.705 0.425 2.035 ;
+        RECT 0.145 1.705 0.325 2.035 ;
+        RECT 0.145 1.705 0.315 2.635 ;
     END
   END B
   PIN Y
@@ -317,7 +320,8 @@ MACRO ul12_buf_2
     ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.705 0.455 2.035 ;
+        RECT 0.145 1.705 0.775 2.035 ;
+        RECT 0.605 1.705 0.775 2.635 ;
     END
   END A
   PIN X
@@ -384,7 +388,8 @@ MACRO ul12_buf_2
       RECT 1.440 1.705 1.610 2.035 ;
     LAYER met1 ;
       RECT 0.175 1.085 0.405 3.675 ;
-      RECT 0.175 1.725 1.640 2.015 ;
+      RECT 0.175 1.115 1.640 1.345 ;
+      RECT 1.410 1.115 1.640 2.015 ;
   END
 END ul12_buf_2
 
@@ -402,7 +407,7 @@ MACRO ul12_conb_1
     PORT
       LAYER li1 ;
         RECT 0.605 3.365 0.775 3.695 ;
-        RECT 0.255 1.705 0.775 2.035 ;
+        RECT 0.155 1.705 0.775 2.035 ;
         RECT 0.605 1.705 0.775 3.695 ;
     END
   END HI
@@ -413,10 +418,10 @@ MACRO ul12_conb_1
     PORT
       LAYER li1 ;
         RECT 0.605 0.385 0.775 0.715 ;
-        RECT 0.945 1.705 1.235 2.035 ;
+        RECT 1.055 1.705 1.235 2.035 ;
+        RECT 1.065 1.445 1.235 2.635 ;
         RECT 0.605 0.385 0.775 1.535 ;
-        RECT 0.605 1.365 1.115 1.535 ;
-        RECT 0.945 1.365 1.115 1.705 ;
+        RECT 0.605 1.365 1.235 1.535 ;
     END
   END LO
   PIN VPWR

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, gds, lef, mag, rules
+from . import access, cells, gds, lef, mag, rules
 from .tech import Template, layers
 
 
@@ -18,8 +18,9 @@ def views(out, names=None, template=None):
         print(f"views: {name}", flush=True)
         cell = cells.build(name, template)
 
-        # Refuse a cell that breaks the rule table
+        # Refuse a cell that breaks the rule table or that a router cannot reach
         rules.ensure_clean(cell, guard)
+        access.check(cell, template, guard)
 
         gds.write(cell, out / "gds" / f"{name}.gds", table)
         mag.write(cell, out / "mag" / f"{name}.mag", table, template)

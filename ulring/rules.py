@@ -65,7 +65,10 @@ def _selectors(value, where, known):
     return tuple(value)
 
 
-def load(path=TECH / "sky130_rules.toml", known=None):
+TABLE = TECH / "sky130_rules.toml"
+
+
+def load(path=TABLE, known=None):
     """The rule table, with every layer it names checked against the layer table."""
     if known is None:
         from .tech import layers
@@ -106,6 +109,14 @@ def load(path=TECH / "sky130_rules.toml", known=None):
         sets = {key: _selectors(entry[key], f"{where} {key}", known) for key in ("layers", "to", "inner", "outer", "beyond") if key in entry}
         rules.append(Rule(name, kind, value, end=end, **sets))
     return rules
+
+
+def find(rules, name):
+    """The rule of that name; a generator that needs a missing rule must not guess it."""
+    for rule in rules:
+        if rule.name == name:
+            return rule
+    raise RuleError(f"the rule table has no rule {name}")
 
 
 def _area(value, where):

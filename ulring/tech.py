@@ -127,6 +127,56 @@ class Template:
         reach = self.latchup_distance - self.site_width
         self.tapcell_distance = math.floor(reach / 1000) * 1000
 
+        self.check()
+
+    def fail(self, text):
+        raise TechError(f"{self.path}: {text}")
+
+    def check(self):
+        """The template against itself and against the rule table."""
+        from . import rules
+        table = rules.load()
+
+        def rule(name):
+            return rules.find(table, name).value
+
+        def um(value):
+            return f"{value / 1000:g} um"
+
+        # Check the pin grid against the site and the tracks
+        if self.x_pitch != self.site_width or 2 * self.x_offset != self.site_width:
+            self.fail(f"the pin grid (x_offset {um(self.x_offset)}, x_pitch {um(self.x_pitch)}) does not put one track at the middle of each {um(self.site_width)} site")
+        if self.y_pitch != self.track_pitch or 2 * self.y_offset != self.track_pitch:
+            self.fail(f"the pin grid (y_offset {um(self.y_offset)}, y_pitch {um(self.y_pitch)}) does not put one track at the middle of each {um(self.track_pitch)} track")
+        if (self.contact_y - self.y_offset) % self.y_pitch:
+            self.fail(f"npc.contact_y = {um(self.contact_y)} is not on a track of the pin grid")
+        self.contact_track = (self.contact_y - self.y_offset) // self.y_pitch
+
+        # Check the poly contact row inside its npc band
+        half = rules.find(table, "licon.1").value // 2
+        margin = rule("licon.15")
+        inside = min(self.contact_y - half - self.npc_bottom, self.npc_top - self.contact_y - half)
+        if inside < margin:
+            self.fail(f"npc.contact_y = {um(self.contact_y)} leaves the poly licons {um(inside)} inside the npc band "
+                      f"({um(self.npc_bottom)} to {um(self.npc_top)}), less than licon.15 ({um(margin)})")
+
+        # Check the device rows inside their implants, well and lvtn
+        if self.nfet_top - self.nfet_bottom < self.min_width or self.pfet_top - self.pfet_bottom < self.min_width:
+            self.fail(f"a device row is narrower than devices.min_width = {um(self.min_width)}")
+        limits = [
+            ("devices.nfet_bottom", self.nfet_bottom, "nsd.5a", rule("nsd.5a"), "above the cell's bottom edge", self.nfet_bottom),
+            ("devices.nfet_top", self.nfet_top, "nsd.5a", rule("nsd.5a"), f"below implant.edge ({um(self.implant_edge)})", self.implant_edge - self.nfet_top),
+            ("devices.pfet_bottom", self.pfet_bottom, "psd.5a", rule("psd.5a"), f"above implant.edge ({um(self.implant_edge)})", self.pfet_bottom - self.implant_edge),
+            ("devices.pfet_top", self.pfet_top, "psd.5a", rule("psd.5a"), "below the cell's top edge", self.height - self.pfet_top),
+            ("devices.nfet_top", self.nfet_top, "difftap.9", rule("difftap.9"), f"below nwell.bottom ({um(self.nwell_bottom)})", self.nwell_bottom - self.nfet_top),
+            ("devices.pfet_bottom", self.pfet_bottom, "difftap.8", rule("difftap.8"), f"above nwell.bottom ({um(self.nwell_bottom)})", self.pfet_bottom - self.nwell_bottom),
+            ("devices.nfet_top", self.nfet_top, "lvtn.4b", rule("lvtn.4b"), f"below lvtn.top ({um(self.lvtn_top)})", self.lvtn_top - self.nfet_top),
+            ("devices.pfet_bottom", self.pfet_bottom, "lvtn.3a", rule("lvtn.3a"), f"above lvtn.top ({um(self.lvtn_top)})", self.pfet_bottom - self.lvtn_top),
+        ]
+        for key, value, name, least, where, gap in limits:
+            if gap < least:
+                self.fail(f"{key} = {um(value)} lies {um(gap)} {where}, less than {name} ({um(least)})")
+
     def value(self, section, key):
         try:
             return self.table[section][key]
