@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ulring import build, cells, rules
+from ulring import access, build, cells, rules
 from ulring.tech import Template
 
 from cases import broken_cell
@@ -67,3 +67,38 @@ def test_diode_abstract():
 
     # 0.63 um x 0.64 um of n+ diffusion
     assert "ANTENNADIFFAREA 0.403200 ;" in text
+
+
+def test_longer_gate_builds_clean_or_names_the_cell(tmp_path):
+    text = (ROOT / "tech" / "ul12_template.toml").read_text()
+    assert "\nlength = 0.15\n" in text
+    path = tmp_path / "template.toml"
+    path.write_text(text.replace("\nlength = 0.15\n", "\nlength = 0.18\n"))
+    template, table = Template(path), rules.load()
+    built = []
+    for name in cells.CELLS:
+        try:
+            cell = cells.build(name, template)
+            rules.ensure_clean(cell, table)
+            access.check(cell, template, table)
+        except (cells.CellError, rules.RuleViolations, access.AccessError) as error:
+            print(f"  L = 0.18 um, {name} refused: {error}")
+            assert name in str(error) and re.search(r"\d\.\d+ um", str(error))
+            assert "does not cover its pin box" not in str(error)
+            continue
+        print(f"  L = 0.18 um, {name} builds clean")
+        assert all(device.length == 180 for device in cell.devices)
+        built.append(name)
+    assert "ul12_inv_1" in built
+
+
+@pytest.mark.parametrize("gap, refused", [(135, False), (130, True)])
+def test_diffusion_keeps_half_its_spacing_from_the_sides(gap, refused):
+    cell = cells.frame(Template(), "edge_case", 2)
+    cell.add("diff", gap, 400, 600, 800, "Y")
+    print(f"  diffusion {gap} nm from the left side")
+    if refused:
+        with pytest.raises(cells.CellError, match=r"edge_case: diff of Y at x = 0.13 to 0.6 um lies 0.13 um from a side of the 0.92 um cell, less than 0.135 um"):
+            cells.check_edges(cell)
+    else:
+        assert cells.check_edges(cell) is cell

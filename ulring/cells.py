@@ -349,10 +349,9 @@ def column_strap(cell, template, net, column, tracks):
     cell.add("li1", boxes[0][0], low, boxes[0][2], high, net)
 
 
-def output_strap(cell, template, net, lower, upper, index, column):
-    """Join the nfet and pfet drains of a contact column and put li1 on the track column beside them."""
-    x0, x1 = lower.spans[index]
-    low, high = lower.strap_of(index)[0], upper.strap_of(index)[1]
+def track_strap(cell, template, net, span, low, high, column):
+    """li1 over a contact column from low to high, widened onto the track column when the two differ."""
+    x0, x1 = span
     cell.add("li1", x0, low, x1, high, net)
     box = track_box(template, column, 0)
     if (box[0], box[2]) != (x0, x1):
@@ -360,6 +359,11 @@ def output_strap(cell, template, net, lower, upper, index, column):
             raise CellError(f"{cell.name}: the {net} strap at x = {x0 / 1000:g} um misses track column {column} "
                             f"at {template.track_x(column) / 1000:g} um")
         cell.add("li1", box[0], low, box[2], high, net)
+
+
+def output_strap(cell, template, net, lower, upper, index, column):
+    """Join the nfet and pfet drains of a contact column on li1 over its track column."""
+    track_strap(cell, template, net, lower.spans[index], lower.strap_of(index)[0], upper.strap_of(index)[1], column)
 
 
 def pin(cell, template, name, column, track, direction):
@@ -424,7 +428,7 @@ def nand2_1(template):
     jog = contact_row(template)[2] - size.li_space - size.li_width
     cell.add("li1", spans[4][0], lower.strap_of(4)[0], spans[4][1], jog + size.li_width, "Y")
     cell.add("li1", spans[2][0], jog, spans[4][1], jog + size.li_width, "Y")
-    cell.add("li1", spans[2][0], jog, spans[2][1], upper.strap_of(2)[1], "Y")
+    track_strap(cell, template, "Y", spans[2], jog, upper.strap_of(2)[1], 1)
 
     pin(cell, template, "A", 2, 5, "INPUT")
     pin(cell, template, "B", 0, 5, "INPUT")
@@ -495,7 +499,7 @@ def conb_1(template):
     input_pad(cell, template, "LO", spans[3], 2, (4, 5, 6, 7))
 
     # Tie HI down from the pfet drain, and LO up from the nfet drain past HI
-    cell.add("li1", spans[2][0], li_y0, spans[2][1], upper.strap_of(2)[1], "HI")
+    track_strap(cell, template, "HI", spans[2], li_y0, upper.strap_of(2)[1], 1)
     jog = li_y0 - size.li_space - size.li_width
     lo_x1 = track_box(template, 2, 0)[2]
     cell.add("li1", spans[2][0], lower.strap_of(2)[0], spans[2][1], jog + size.li_width, "LO")
