@@ -1,9 +1,10 @@
 # ul12 library build
 
-PYTHON ?= $(shell command -v python3.11 || command -v python3)
+PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ul12.toml
+export PDK_ROOT ?= /opt/pdk
 
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
@@ -32,9 +33,10 @@ extract: views
 signoff: extract
 	@$(call timed,signoff run $(CONFIG))
 
-test: setup
-	@$(call timed,$(PY) -m pytest -q tests)
-	$(MAKE) signoff
+# Tests read the views and extracted netlists, so they run after extraction
+test: extract
+	@$(call timed,$(PY) -m pytest -v -s tests)
+	@$(call timed,signoff run $(CONFIG))
 
 # Row-cell sizing benches at tt and ss
 sizing: setup

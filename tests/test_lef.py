@@ -1,6 +1,5 @@
 # LEF writer tests
 
-import os
 import re
 from collections import Counter
 from dataclasses import replace
@@ -8,70 +7,28 @@ from pathlib import Path
 
 import pytest
 
-from ulring import lef
+from cases import met1_over_pin, sample_cell
+from ulring import access, lef, rules
 from ulring.cells import CELLS
-from ulring.geometry import Cell, Device, Rect
-from ulring.tech import Template, layers
+from ulring.geometry import Cell, Rect
+from ulring.tech import Template, layers, pdk_root
 
 TEMPLATE = Template()
 LAYERS = layers()
 NUMBER = re.compile(r"-?\d+\.\d{3}")
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+CASES = Path(__file__).resolve().parent / "cases"
 
 # Hand figures for the sample inverter, in um^2
-SAMPLE_GATE_AREA = 0.42 * 0.15 + 1.26 * 0.15
-SAMPLE_DIFF_AREA = 0.27 * 0.42 + 0.27 * 1.26
+SAMPLE_GATE_AREA = 1.22 * 0.15 + 1.55 * 0.15
+SAMPLE_DIFF_AREA = 0.285 * 1.22 + 0.285 * 1.55
 
 
-def sample_cell():
-    """A two-site inverter drawn by hand, with pins in schematic order."""
-    cell = Cell("lef_sample_inv", 920, 4080, "CORE")
-
-    # Draw rails with their contacts
-    cell.add("met1", 0, -240, 920, 240, "VGND")
-    cell.add("li1", 0, -85, 920, 85, "VGND")
-    cell.add("mcon", 145, -85, 315, 85, "VGND")
-    cell.add("met1", 0, 3840, 920, 4320, "VPWR")
-    cell.add("li1", 0, 3995, 920, 4165, "VPWR")
-    cell.add("mcon", 145, 3995, 315, 4165, "VPWR")
-    cell.add("nwell", -190, 1900, 1110, 4270, "VPB")
-
-    # Draw diffusion pieces and the gate
-    cell.add("diff", 115, 340, 385, 760, "VGND")
-    cell.add("diff", 385, 340, 535, 760)
-    cell.add("diff", 535, 340, 805, 760, "Y")
-    cell.add("diff", 115, 2190, 385, 3450, "VPWR")
-    cell.add("diff", 385, 2190, 535, 3450, "A")
-    cell.add("diff", 535, 2190, 805, 3450, "Y")
-    cell.add("poly", 385, 210, 535, 3580, "A")
-
-    # Draw li1 and met1 wiring
-    cell.add("li1", 145, 85, 315, 760, "VGND")
-    cell.add("li1", 145, 2190, 315, 3995, "VPWR")
-    cell.add("li1", 145, 1700, 315, 2040, "A")
-    cell.add("li1", 605, 300, 775, 3500, "Y")
-    cell.add("mcon", 605, 1785, 775, 1955, "Y")
-    cell.add("met1", 560, 1000, 820, 3000, "Y")
-    cell.add("li1", 400, 1000, 520, 1200, "inner")
-    cell.add("li1", 400, 1300, 520, 1500)
-    cell.add("met1", 60, 1000, 400, 1200)
-
-    # List devices and pins
-    cell.devices += [
-        Device("MN", TEMPLATE.nfet, "Y", "A", "VGND", "VNB", 420, 150),
-        Device("MP", TEMPLATE.pfet, "Y", "A", "VPWR", "VPB", 1260, 150),
-    ]
-    cell.pin("A", "INPUT")
-    cell.pin("Y", "OUTPUT")
-    cell.pin("VGND", "INOUT", "GROUND", "met1")
-    cell.pin("VNB", "INOUT", "GROUND", "pwell")
-    cell.pin("VPB", "INOUT", "POWER", "nwell")
-    cell.pin("VPWR", "INOUT", "POWER", "met1")
-    return cell
+def sample():
+    return sample_cell.build(TEMPLATE)
 
 
 def all_cells():
-    return [(name, lambda name=name: CELLS[name](TEMPLATE)) for name in CELLS] + [("lef_sample_inv", sample_cell)]
+    return [(name, lambda name=name: CELLS[name](TEMPLATE)) for name in CELLS] + [("sample_inv_tap", sample)]
 
 
 # Parse LEF text
@@ -172,20 +129,6 @@ def parse(text):
     return found
 
 
-def key(rect):
-    return (LAYERS[rect.layer].lef, rect.x0, rect.y0, rect.x1, rect.y1)
-
-
-def expected_port(cell, pin):
-    shapes = [key(rect) for rect in cell.rects if rect.net == pin.name and rect.layer in lef.ROUTING]
-    if pin.layer == "nwell":
-        shapes += [key(rect) for rect in cell.of_net(pin.name, "nwell")]
-    if pin.layer == "pwell":
-        bottom = min(rect.y0 for rect in cell.on("nwell"))
-        shapes.append((LAYERS["pwell"].lef, 0, 0, cell.width, bottom))
-    return Counter(shapes)
-
-
 # Site
 
 def test_site():
@@ -195,47 +138,99 @@ def test_site():
     assert site[0]["fields"] == {"CLASS": "CORE", "SYMMETRY": "Y", "SIZE": "0.460 BY 4.080"}
 
 
-# Macros against their cells
+# Golden abstract
 
-@pytest.mark.parametrize("name, build", all_cells(), ids=[name for name, _ in all_cells()])
-def test_macro_agrees_with_cell(name, build):
-    print(f"writing {name}")
-    cell = build()
-    text = lef.macro_text(cell, TEMPLATE, LAYERS)
-    assert text == lef.macro_text(build(), TEMPLATE, LAYERS), "output differs between runs"
-    macro = parse(f"VERSION 5.8 ;\nUNITS DATABASE MICRONS 1000 ; END UNITS\n{text}END LIBRARY\n")["macros"]
-    assert len(macro) == 1
-    macro = macro[0]
-    fields = macro["fields"]
+def test_sample_matches_its_hand_written_abstract(tmp_path):
+    golden = (CASES / "sample_cell.lef").read_text().splitlines()
+    path = lef.write(tmp_path / "sample_cell.lef", lef.library_text([sample()], TEMPLATE, LAYERS))
+    written = path.read_text().splitlines()
+    print(f"comparing {len(written)} written lines with {len(golden)} in tests/cases/sample_cell.lef")
+    for number, (expected, actual) in enumerate(zip(golden, written), 1):
+        assert actual == expected, f"line {number}: wrote {actual!r}, expected {expected!r}"
+    assert len(written) == len(golden)
 
-    print(f"checking outline and class of {name}")
-    assert macro["name"] == cell.name
-    assert fields["CLASS"] == cell.kind
-    assert fields["FOREIGN"] == cell.name
-    assert fields["ORIGIN"] == "0.000 0.000"
-    width, height = (to_nm(word) for word in fields["SIZE"].split(" BY "))
-    assert (width, height) == (cell.width, cell.height)
-    assert fields["SYMMETRY"] == "X Y"
-    assert fields["SITE"] == TEMPLATE.site_name
 
-    print(f"checking pins of {name}")
-    assert [pin["name"] for pin in macro["pins"]] == cell.ports()
-    for pin, written in zip(cell.pins, macro["pins"]):
-        assert written["fields"]["DIRECTION"] == pin.direction
-        assert written["fields"]["USE"] == pin.use
-        abutment = pin.use in ("POWER", "GROUND") and pin.layer == "met1"
-        assert ("SHAPE" in written["fields"]) == abutment, f"SHAPE of {pin.name}"
-        assert Counter(written["ports"]) == expected_port(cell, pin), f"port of {pin.name}"
+def test_golden_comparison_sees_one_changed_figure(tmp_path):
+    cell = sample()
+    pad = next(rect for rect in cell.of_net("A", "li1"))
+    cell.rects[cell.rects.index(pad)] = replace(pad, x1=pad.x1 + 5)
+    written = lef.library_text([cell], TEMPLATE, LAYERS).splitlines()
+    golden = (CASES / "sample_cell.lef").read_text().splitlines()
+    changed = [number for number, (one, other) in enumerate(zip(golden, written), 1) if one != other]
+    print(f"  A pad 5 nm wider changes lines {changed}")
+    assert changed and all("RECT" in golden[number - 1] for number in changed)
 
-    print(f"checking obstructions of {name}")
-    names = set(cell.ports())
-    routing = [rect for rect in cell.rects if rect.layer in lef.ROUTING]
-    assert Counter(macro["obs"]) == Counter(key(rect) for rect in routing if rect.net not in names)
-    written = Counter(macro["obs"])
+
+# Design properties of the abstract
+
+def rects_of(shapes, layer):
+    return [shape[1:] for shape in shapes if shape[0] == layer]
+
+
+def inside(box, rects):
+    return access.covered(Rect("li1", *box), [Rect("li1", *rect) for rect in rects])
+
+
+def test_sample_pins_lie_on_their_own_nets():
+    cell = sample()
+    macro = parse(lef.library_text([cell], TEMPLATE, LAYERS))["macros"][0]
     for pin in macro["pins"]:
-        written += Counter(shape for shape in pin["ports"] if shape[0] in ("li1", "met1"))
-    assert written == Counter(key(rect) for rect in routing), "li1 or met1 shapes missing or added"
-    assert "mcon" not in text
+        for layer in lef.ROUTING:
+            own = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.of_net(pin["name"], layer)]
+            ports = rects_of(pin["ports"], layer)
+            print(f"  {pin['name']} on {layer}: {len(ports)} port shapes over {len(own)} drawn")
+            assert all(inside(port, own) for port in ports)
+            assert all(inside(drawn, ports) for drawn in own)
+
+
+def test_sample_obstructions_cover_every_other_shape():
+    cell = sample()
+    macro = parse(lef.library_text([cell], TEMPLATE, LAYERS))["macros"][0]
+    names = {pin["name"] for pin in macro["pins"]}
+    for layer in lef.ROUTING:
+        blocked = rects_of(macro["obs"], layer)
+        others = [rect for rect in cell.on(layer) if rect.net not in names]
+        print(f"  {layer}: {len(others)} shapes on other nets, {len(blocked)} obstructions")
+        assert others and all(inside((rect.x0, rect.y0, rect.x1, rect.y1), blocked) for rect in others)
+        pins = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.on(layer) if rect.net in names]
+        assert not any(Rect(layer, *one).overlaps(Rect(layer, *two)) for one in blocked for two in pins)
+
+
+# Pin access seen from the abstract alone
+
+def from_abstract(macro):
+    """A cell holding only what a router reads: pin shapes on their nets and obstructions on none."""
+    width, height = (to_nm(word) for word in macro["fields"]["SIZE"].split(" BY "))
+    cell = Cell(macro["name"], width, height)
+    for pin in macro["pins"]:
+        for layer, *box in pin["ports"]:
+            if layer in lef.ROUTING:
+                cell.add(layer, *box, pin["name"])
+        cell.pin(pin["name"], pin["fields"]["DIRECTION"], pin["fields"]["USE"])
+    for layer, *box in macro["obs"]:
+        cell.add(layer, *box)
+    return cell
+
+
+def reachable(macro):
+    cell, limits = from_abstract(macro), access.Limits.from_rules(rules.load())
+    return {pin.name: access.usable(cell, TEMPLATE, pin.name, limits) for pin in cell.pins if pin.use == "SIGNAL"}
+
+
+def test_committed_abstracts_offer_two_crossings_per_pin():
+    library = parse((Path(__file__).resolve().parent.parent / "lef" / "ul12.lef").read_text())
+    for macro in library["macros"]:
+        for name, found in reachable(macro).items():
+            print(f"  {macro['name']} {name}: {len(found)} crossings from the abstract")
+            assert len(found) >= access.LEAST, f"{macro['name']} {name}"
+
+
+def test_abstract_of_met1_over_pin_is_refused():
+    cell = met1_over_pin.build(TEMPLATE)
+    macro = parse(lef.library_text([cell], TEMPLATE, LAYERS))["macros"][0]
+    found = reachable(macro)
+    print(f"  {cell.name}: A reachable at {len(found['A'])} crossings, X at {len(found['X'])}")
+    assert found["A"] == [] and len(found["X"]) >= access.LEAST
 
 
 def test_library_holds_every_macro():
@@ -252,13 +247,6 @@ def test_library_holds_every_macro():
         assert lef.macro_text(cell, TEMPLATE, LAYERS) in text
 
 
-def test_write(tmp_path):
-    print("writing a file")
-    text = lef.library_text([sample_cell()], TEMPLATE, LAYERS)
-    path = lef.write(tmp_path / "lef" / "ul12.lef", text)
-    assert path.read_bytes() == text.encode("ascii")
-
-
 # Antenna figures
 
 def antenna(cell):
@@ -268,10 +256,10 @@ def antenna(cell):
 
 def test_antenna_by_hand():
     print(f"checking antenna areas: gate {SAMPLE_GATE_AREA:.6f} um^2, diffusion {SAMPLE_DIFF_AREA:.6f} um^2")
-    pins = antenna(sample_cell())
-    assert float(pins["A"]["ANTENNAGATEAREA"]) == pytest.approx(0.252, abs=1e-9)
+    pins = antenna(sample())
+    assert float(pins["A"]["ANTENNAGATEAREA"]) == pytest.approx(0.4155, abs=1e-9)
     assert float(pins["A"]["ANTENNAGATEAREA"]) == pytest.approx(SAMPLE_GATE_AREA, abs=1e-9)
-    assert float(pins["Y"]["ANTENNADIFFAREA"]) == pytest.approx(0.4536, abs=1e-9)
+    assert float(pins["Y"]["ANTENNADIFFAREA"]) == pytest.approx(0.78945, abs=1e-9)
     assert float(pins["Y"]["ANTENNADIFFAREA"]) == pytest.approx(SAMPLE_DIFF_AREA, abs=1e-9)
     assert "ANTENNADIFFAREA" not in pins["A"] and "ANTENNAGATEAREA" not in pins["Y"]
     for name in ("VGND", "VNB", "VPB", "VPWR"):
@@ -280,7 +268,7 @@ def test_antenna_by_hand():
 
 def test_antenna_skips_channel_and_overlap():
     print("checking that a channel on the output net and a repeated piece are not counted")
-    cell = sample_cell()
+    cell = sample()
     channel = next(rect for rect in cell.on("diff") if rect.net is None)
     cell.rects[cell.rects.index(channel)] = replace(channel, net="Y")
     cell.add("diff", 535, 340, 805, 760, "Y")
@@ -291,7 +279,7 @@ def test_antenna_skips_channel_and_overlap():
 
 def test_zero_antenna_is_left_out():
     print("checking that pins without devices get no antenna keyword")
-    cell = sample_cell()
+    cell = sample()
     cell.devices.clear()
     cell.rects = [rect for rect in cell.rects if rect.layer != "diff"]
     pins = antenna(cell)
@@ -302,25 +290,25 @@ def test_zero_antenna_is_left_out():
 
 def test_drawn_pwell_is_used():
     print("checking that a drawn pwell takes the place of the derived one")
-    cell = sample_cell()
-    cell.add("pwell", 0, 0, 920, 1700, "VNB")
+    cell = sample()
+    cell.add("pwell", 0, 0, 1380, 1700, "VNB")
     pin = next(pin for pin in parse(lef.library_text([cell], TEMPLATE, LAYERS))["macros"][0]["pins"] if pin["name"] == "VNB")
-    assert pin["ports"] == [("pwell", 0, 0, 920, 1700)]
+    assert pin["ports"] == [("pwell", 0, 0, 1380, 1700)]
 
 
 # Garbled cells
 
 def test_pin_without_shape_fails():
     print("checking a pin with no shape")
-    cell = sample_cell()
+    cell = sample()
     cell.pin("Z", "OUTPUT")
-    with pytest.raises(lef.LefError, match="lef_sample_inv: pin Z has no li1 or met1 rectangle of net Z"):
+    with pytest.raises(lef.LefError, match="sample_inv_tap: pin Z has no li1 or met1 rectangle of net Z"):
         lef.macro_text(cell, TEMPLATE, LAYERS)
 
 
 def test_unknown_class_fails():
     print("checking an unknown class")
-    cell = sample_cell()
+    cell = sample()
     cell.kind = "CORE TIEHIGH"
     with pytest.raises(lef.LefError, match="class 'CORE TIEHIGH' is not one of CORE, CORE WELLTAP, CORE SPACER, CORE ANTENNACELL"):
         lef.macro_text(cell, TEMPLATE, LAYERS)
@@ -331,11 +319,13 @@ def test_unknown_class_fails():
     (lambda cell: setattr(cell.pins[0], "direction", "IN"), "pin A has direction 'IN'"),
     (lambda cell: setattr(cell.pins[0], "use", "DATA"), "pin A has use 'DATA'"),
     (lambda cell: setattr(cell.pins[0], "layer", "met2"), "pin A is on layer 'met2'"),
-    (lambda cell: setattr(cell, "rects", [rect for rect in cell.rects if rect.layer != "nwell"]), "pin VNB on pwell needs an nwell"),
+    (lambda cell: setattr(cell, "rects", [rect for rect in cell.rects if rect.layer != "nwell"]), "pin VPB has no nwell rectangle of net VPB"),
+    (lambda cell: (setattr(cell, "rects", [rect for rect in cell.rects if rect.layer != "nwell"]),
+                   setattr(cell, "pins", [pin for pin in cell.pins if pin.name != "VPB"])), "pin VNB on pwell needs an nwell"),
 ])
 def test_garbled_pins_fail(change, message):
     print(f"checking the message: {message}")
-    cell = sample_cell()
+    cell = sample()
     change(cell)
     with pytest.raises(lef.LefError, match=message):
         lef.macro_text(cell, TEMPLATE, LAYERS)
@@ -356,16 +346,16 @@ def boxes(cell, indexes, name):
 
 
 def test_klayout_reads_library(tmp_path):
-    db = pytest.importorskip("klayout.db")
-    if not TECH_LEF.is_file():
-        pytest.skip(f"no technology LEF at {TECH_LEF} (set PDK_ROOT)")
+    import klayout.db as db
+    tech_lef = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    assert tech_lef.is_file(), f"no technology LEF at {tech_lef}"
     cells = [build() for _, build in all_cells()]
     site = lef.write(tmp_path / "ul12_site.lef", lef.site_text(TEMPLATE))
     library = lef.write(tmp_path / "ul12.lef", lef.library_text(cells, TEMPLATE, LAYERS))
 
     print(f"reading {library.name} with KLayout")
     options = db.LoadLayoutOptions()
-    options.lefdef_config.lef_files = [str(TECH_LEF), str(site)]
+    options.lefdef_config.lef_files = [str(tech_lef), str(site)]
     layout = db.Layout()
     layout.read(str(library), options)
     assert sorted(cell.name for cell in layout.each_cell()) == sorted(cell.name for cell in cells)

@@ -1,6 +1,7 @@
 # Layer table and row template
 
 import math
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,10 +10,19 @@ from .geometry import GRID
 
 ROOT = Path(__file__).resolve().parent.parent
 TECH = ROOT / "tech"
+PDK_ROOT = "/opt/pdk"
 
 
 class TechError(ValueError):
     pass
+
+
+def pdk_root():
+    """The folder that holds the sky130A kit, from PDK_ROOT or the project's default."""
+    root = Path(os.environ.get("PDK_ROOT", PDK_ROOT))
+    if not (root / "sky130A").is_dir():
+        raise TechError(f"no sky130A kit in {root}: set PDK_ROOT to the folder that holds it")
+    return root
 
 
 @dataclass(frozen=True)

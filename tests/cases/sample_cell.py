@@ -25,9 +25,11 @@ def build(template=None):
     cell.add("nsdm", 920, 2040, width, height)
     cell.add("lvtn", 0, 0, 920, 1740)
 
-    # Draw the two diffusions and the gate
-    cell.add("diff", 100, 340, 820, 1560)
-    cell.add("diff", 100, 2190, 820, 3740)
+    # Draw the two diffusions, split at the gate, and the gate
+    for y0, y1, rail in ((340, 1560, template.ground), (2190, 3740, template.power)):
+        cell.add("diff", 100, y0, 385, y1, rail)
+        cell.add("diff", 385, y0, 535, y1)
+        cell.add("diff", 535, y0, 820, y1, "Y")
     cell.add("poly", 385, 210, 535, 3870, "A")
     cell.add("poly", 325, 1735, 595, 2005, "A")
     cell.add("npc", 0, template.npc_bottom, 920, template.npc_top)
@@ -55,6 +57,10 @@ def build(template=None):
     # Strap the output on met1
     cell.add("mcon", 590, 1400, 760, 1570, "Y")
     cell.add("met1", 560, 1300, 790, 1700, "Y")
+
+    # Leave a piece of li1 and of met1 on no net, which the abstract must block
+    cell.add("li1", 1065, 1700, 1235, 2040)
+    cell.add("met1", 1035, 1670, 1265, 2070)
 
     # Mark the outline
     cell.add("areaid.standardc", 0, 0, width, height)

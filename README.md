@@ -16,8 +16,10 @@ ngspice, Icarus Verilog), the kit in `$PDK_ROOT`, and the `signoff` command.
 make test
 ```
 
-This sets up `.venv`, runs pytest, builds every view, extracts the cells and
-runs `signoff run signoff/ul12.toml`. `make views` runs the generators alone
+This sets up `.venv` with `python3` (set `PYTHON` to use another
+interpreter), builds every view, extracts the cells, runs pytest on them and
+runs `signoff run signoff/ul12.toml`. `PDK_ROOT` defaults to `/opt/pdk` in the
+Makefile, the tests and the benches alike, and a missing kit fails the run. `make views` runs the generators alone
 (GDS, .mag and LEF into `build/`) in a few seconds. `make lef` copies the built
 LEF over the committed `lef/` files after a layout change, and `make sizing`
 reruns the ngspice benches that sized the logic cells (see
