@@ -49,6 +49,14 @@ def test_spacing_corner_to_corner():
     assert not found(rule, ("li1", 0, 0, 200, 200), ("li1", 325, 325, 525, 525))
 
 
+def test_spacing_at_a_corner_point():
+    rule = one("spacing", 170, layers=["li1"])
+    assert found(rule, ("li1", 0, 0, 200, 200), ("li1", 200, 200, 400, 400))
+    assert found(rule, ("li1", 200, 200, 400, 400), ("li1", 0, 0, 200, 200))
+    assert found(rule, ("li1", 200, 0, 400, 200), ("li1", 0, 200, 200, 400))
+    assert not found(rule, ("li1", 0, 0, 200, 200), ("li1", 200, 195, 400, 400))
+
+
 def test_spacing_between_layers():
     rule = one("spacing", 75, layers=["poly"], to=["diff"])
     assert not found(rule, ("poly", 0, 0, 150, 500), ("diff", 225, 0, 600, 500))
@@ -100,6 +108,27 @@ def test_exact_contact():
     assert found(rule, ("licon1", 0, 0, 175, 170))
     assert found(rule, ("licon1", 0, 0, 165, 170))
     assert found(rule, ("licon1", 0, 0, 170, 170), ("licon1", 170, 0, 340, 170))
+
+
+def test_exact_cuts_meeting_at_a_corner_point():
+    rule = one("exact", 170, layers=["licon1"])
+    assert not found(rule, ("licon1", 0, 0, 170, 170), ("licon1", 170, 170, 340, 340))
+    assert not found(rule, ("licon1", 170, 170, 340, 340), ("licon1", 0, 0, 170, 170))
+    assert not found(rule, ("licon1", 170, 0, 340, 170), ("licon1", 0, 170, 170, 340))
+    assert found(rule, ("licon1", 0, 0, 170, 170), ("licon1", 165, 165, 335, 335))
+
+
+@pytest.mark.parametrize("rects, text, box", [
+    ([(0, 0, 170, 170), (170, 0, 340, 170)], "cut is 0.34 x 0.17 um", (0, 0, 340, 170)),
+    ([(170, 0, 340, 170), (0, 0, 170, 170)], "cut is 0.34 x 0.17 um", (0, 0, 340, 170)),
+    ([(0, 0, 170, 170), (0, 170, 170, 340)], "cut is 0.17 x 0.34 um", (0, 0, 170, 340)),
+    ([(0, 170, 170, 340), (0, 0, 170, 170)], "cut is 0.17 x 0.34 um", (0, 0, 170, 340)),
+])
+def test_exact_reports_the_whole_group(rects, text, box):
+    rule = one("exact", 170, layers=["licon1"])
+    result = found(rule, *[("licon1", *rect) for rect in rects])
+    print(f"  {result}")
+    assert [(violation.text, violation.box) for violation in result] == [(f"{text}, not 0.17 um square", box)]
 
 
 def test_area():
