@@ -22,8 +22,8 @@ def views(out, names=None, template=None):
         rules.ensure_clean(cell, guard)
         access.check(cell, template, guard)
 
-        gds.write(cell, out / "gds" / f"{name}.gds", table)
-        mag.write(cell, out / "mag" / f"{name}.mag", table, template)
+        gds_path = gds.write(cell, out / "gds" / f"{name}.gds", table)
+        mag.write(cell, out / "mag" / f"{name}.mag", table, template, gds.span(gds_path, name))
         built.append(cell)
 
     lef.write(out / "lef" / "ul12_site.lef", lef.site_text(template))

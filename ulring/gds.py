@@ -2,6 +2,7 @@
 
 import struct
 from pathlib import Path
+from typing import NamedTuple
 
 from .geometry import Cell
 from .tech import layers as read_layers
@@ -19,6 +20,12 @@ TEXTTYPE, STRING = 0x1602, 0x1906
 
 class GdsError(ValueError):
     pass
+
+
+class Span(NamedTuple):
+    file: Path
+    start: int
+    end: int
 
 
 def real8(value):
@@ -113,3 +120,27 @@ def write(cell, path, layers=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_bytes(data)
     return path
+
+
+def span(path, name):
+    """Where a structure's elements lie in a stream, as Magic's GDS_START and GDS_END count them.
+
+    The span starts just after the STRNAME record and ends just after ENDSTR. Magic writes its
+    own BGNSTR and STRNAME, checks that the name record ends at the start, and copies the rest.
+    """
+    path = Path(path).resolve()
+    data = path.read_bytes()
+    position, start, kind = 0, None, None
+    while position + 4 <= len(data) and kind != ENDLIB:
+        length, kind = struct.unpack(">HH", data[position:position + 4])
+        if length < 4 or position + length > len(data):
+            raise GdsError(f"{path}: record of {length} bytes at byte {position} runs past the end")
+        following = position + length
+
+        # Find the structure by name, then its end
+        if kind == STRNAME and data[position + 4:following].rstrip(b"\0") == name.encode("ascii"):
+            start = following
+        elif kind == ENDSTR and start is not None:
+            return Span(path, start, following)
+        position = following
+    raise GdsError(f"{path}: no complete structure {name}")

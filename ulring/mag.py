@@ -116,7 +116,7 @@ def port_of(cell, text):
     return None
 
 
-def text(cell, layers=None, template=None):
+def text(cell, layers=None, template=None, source=None):
     table = layers or read_layers()
     template = template or Template()
 
@@ -150,18 +150,34 @@ def text(cell, layers=None, template=None):
         if port:
             lines.append(port)
 
-    # Write properties
-    lines += ["<< properties >>",
-              f"string FIXED_BBOX 0 0 {cell.width // SCALE} {cell.height // SCALE}",
-              f"string LEFclass {cell.kind}",
+    # Write properties in Magic's own order
+    lines += ["<< properties >>", f"string FIXED_BBOX 0 0 {cell.width // SCALE} {cell.height // SCALE}"]
+    if source:
+        lines += gds_properties(cell, source)
+    lines += [f"string LEFclass {cell.kind}",
               f"string LEFsite {template.site_name}",
               "string LEFsymmetry X Y",
               "<< end >>"]
     return "\n".join(lines) + "\n"
 
 
-def write(cell, path, layers=None, template=None):
-    data = text(cell, layers, template)
+def gds_properties(cell, source):
+    """GDS_FILE, GDS_START and GDS_END, so that Magic copies the cell's own structure on gds write.
+
+    Magic opens a relative GDS_FILE from its working directory, not from the folder of the .mag,
+    so the path must be absolute. It copies the bytes without rescaling, so the stream must use
+    the 1 nm database unit of Magic's own output.
+    """
+    file, start, end = source
+    if not Path(file).is_absolute():
+        raise MagError(f"{cell.name}: GDS_FILE {file} is not an absolute path")
+    if not 0 < start < end:
+        raise MagError(f"{cell.name}: GDS_START {start} and GDS_END {end} span nothing")
+    return [f"string GDS_END {end}", f"string GDS_FILE {file}", f"string GDS_START {start}"]
+
+
+def write(cell, path, layers=None, template=None, source=None):
+    data = text(cell, layers, template, source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(data)
