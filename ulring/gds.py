@@ -131,7 +131,9 @@ def span(path, name):
     path = Path(path).resolve()
     data = path.read_bytes()
     position, start, kind = 0, None, None
-    while position + 4 <= len(data) and kind != ENDLIB:
+    while position < len(data) and kind != ENDLIB:
+        if position + 4 > len(data):
+            raise GdsError(f"{path}: the stream ends inside a record header at byte {position}")
         length, kind = struct.unpack(">HH", data[position:position + 4])
         if length < 4 or position + length > len(data):
             raise GdsError(f"{path}: record of {length} bytes at byte {position} runs past the end")
