@@ -64,7 +64,7 @@ def through_magic(view, folder, cwd=None):
     return out, log
 
 
-def read(path, name):
+def read(path, name, cells=None):
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -72,9 +72,9 @@ def read(path, name):
         pytest.fail(f"KLayout cannot read {path}: {error}")
     if layout.dbu != pytest.approx(0.001):
         pytest.fail(f"{path} has a database unit of {layout.dbu} um")
-    names = [cell.name for cell in layout.each_cell()]
-    if names != [name]:
-        pytest.fail(f"{path} holds the cells {names}, not {name} alone")
+    names = sorted(cell.name for cell in layout.each_cell())
+    if names != sorted(cells or [name]):
+        pytest.fail(f"{path} holds the cells {names}, not {sorted(cells or [name])}")
     return layout, layout.cell(name)
 
 
@@ -101,10 +101,10 @@ def shape_pairs(layout, top):
     return {pair for pair in pairs if not region(layout, top, pair).is_empty()}
 
 
-def compare(ours, theirs, name, pairs=None):
+def compare(ours, theirs, name, pairs=None, cells=None):
     """Misses between our GDS and Magic's, on the given layers (every layer if none) and on labels."""
-    ours_layout, ours_top = read(ours, name)
-    magic_layout, magic_top = read(theirs, name)
+    ours_layout, ours_top = read(ours, name, cells)
+    magic_layout, magic_top = read(theirs, name, cells)
 
     # Add any layer that either file holds
     if pairs is None:
@@ -131,13 +131,13 @@ def compare(ours, theirs, name, pairs=None):
     return misses
 
 
-def round_trip(view, ours, folder, cwd=None, pairs=None):
+def round_trip(view, ours, folder, cwd=None, pairs=None, cells=None):
     """Stream a .mag through Magic and fail on any miss against our GDS."""
     name = view.stem
     theirs, log = through_magic(view, folder, cwd)
     source = "copied from GDS" if f"Copying output for cell {name}" in log else "generated from paint"
     print(f"  Magic: {name} {source}")
-    misses = compare(ours, theirs, name, pairs)
+    misses = compare(ours, theirs, name, pairs, cells)
     if misses:
         pytest.fail(f"{name} differs after Magic:\n" + "\n".join(misses))
     return log
@@ -208,6 +208,40 @@ def test_paint_view(case, tmp_path):
     assert f"Generating output for cell {view.stem}" in log
 
 
+def test_row_of_views(tmp_path):
+    placed = [(PROBE, False), ("ul12_buf_2", True), ("ul12_tap_1", False)]
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    expected = db.Layout()
+    expected.dbu = 0.001
+    row = expected.create_cell("row")
+
+    # Abut the cells, the second one mirrored, in Magic and in KLayout
+    x = 0
+    for index, (name, mirrored) in enumerate(placed):
+        view, ours = built(name)
+        _, _, width, height = map(int, properties(view)["FIXED_BBOX"].split())
+        transform = f"-1 0 {x + width} 0 1 0" if mirrored else f"1 0 {x} 0 1 0"
+        lines += [f"use {name} {name}_{index} {view.parent.resolve()}", "timestamp 0",
+                  f"transform {transform}", f"box 0 0 {width} {height}"]
+        source = db.Layout()
+        source.read(str(ours))
+        cell = expected.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        trans = db.Trans(db.Trans.M90, (x + width) * 5, 0) if mirrored else db.Trans(x * 5, 0)
+        row.insert(db.CellInstArray(cell.cell_index(), trans))
+        x += width
+    view = tmp_path / "view" / "row.mag"
+    view.parent.mkdir()
+    view.write_text("\n".join(lines + ["<< end >>"]) + "\n")
+    ours = tmp_path / "ours.gds"
+    expected.write(str(ours))
+    print(f"\nrow of {[name for name, _ in placed]}, {x * 5} nm wide")
+
+    log = round_trip(view, ours, tmp_path, cells=["row"] + [name for name, _ in placed])
+    for name, _ in placed:
+        assert f"Copying output for cell {name} from" in log
+
+
 # Missing and garbled views
 
 def test_missing_build(tmp_path):
@@ -228,7 +262,7 @@ def test_missing_gds_file(tmp_path):
     view = pointed(view, tmp_path / "view", GDS_FILE=tmp_path / "nowhere.gds")
 
     # Magic reports nothing here and writes a library without the cell
-    with pytest.raises(pytest.fail.Exception, match=rf"holds the cells \[\], not {PROBE} alone") as failure:
+    with pytest.raises(pytest.fail.Exception, match=rf"holds the cells \[\], not \['{PROBE}'\]") as failure:
         round_trip(view, ours, tmp_path)
     print(f"\nfailed: {failure.value}")
 
