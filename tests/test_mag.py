@@ -1,6 +1,5 @@
 # Magic view tests
 
-import os
 import re
 import shutil
 import subprocess
@@ -14,13 +13,13 @@ from cases import sample_cell
 from ulring import gds, mag
 from ulring.cells import CELLS, build
 from ulring.geometry import Cell
-from ulring.tech import Template, layers
+from ulring.tech import Template, layers, pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 TEMPLATE = Template()
 LAYERS = layers()
-RCFILE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+RCFILE = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
 DRAWN = {name: layer.gds for name, layer in LAYERS.items()}
 PINS = {f"{name}.pin": layer.pin for name, layer in LAYERS.items() if layer.pin}
 PAINTED = {name: LAYERS[name].gds for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "nwell")}
