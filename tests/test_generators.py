@@ -102,3 +102,17 @@ def test_diffusion_keeps_half_its_spacing_from_the_sides(gap, refused):
             cells.check_edges(cell)
     else:
         assert cells.check_edges(cell) is cell
+
+
+@pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
+@pytest.mark.parametrize("gap, refused", [(0, True), (5, False)])
+def test_two_nets_touching_are_refused(first, second, gap, refused):
+    cell = cells.frame(Template(), "short_case", 2)
+    cell.add("li1", 200, 600, 370, 1000, first)
+    cell.add("li1", 370 + gap, 600, 540 + gap, 1000, second)
+    print(f"  li1 of {first} and {second} {gap} nm apart")
+    if refused:
+        with pytest.raises(cells.CellError, match=f"short_case: li1 of {first} touches li1 of {second} at x = 0.37 um, y = 0.6 um"):
+            cells.finish(cell)
+    else:
+        assert cells.finish(cell) is cell

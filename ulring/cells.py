@@ -137,6 +137,22 @@ def check_edges(cell):
     return cell
 
 
+def check_shorts(cell):
+    """Refuse two nets that touch on one conducting layer, which the rule table cannot see."""
+    for layer in ("diff", "poly", "li1", "met1"):
+        shapes = [rect for rect in cell.on(layer) if rect.net is not None]
+        for number, first in enumerate(shapes):
+            for second in shapes[number + 1:]:
+                if first.net != second.net and first.touches(second):
+                    raise CellError(f"{cell.name}: {layer} of {first.net} touches {layer} of {second.net} "
+                                    f"at x = {max(first.x0, second.x0) / 1000:g} um, y = {max(first.y0, second.y0) / 1000:g} um")
+    return cell
+
+
+def finish(cell):
+    return check_shorts(check_edges(cell))
+
+
 def fill(template, sites):
     cell = frame(template, f"ul12_fill_{sites}", sites, "CORE SPACER")
     power_pins(cell, template)
@@ -385,7 +401,7 @@ def via(cell, x0, y0, net):
 WIDTHS = {
     "ul12_inv_1": {"n": 1100, "p": 420},
     "ul12_nand2_1": {"n": 1100, "p": 420},
-    "ul12_buf_2": {"n": 1100, "p": 420},
+    "ul12_buf_2": {"n": 1100, "p": 420, "first": {"n": 1100, "p": 420}},
     "ul12_conb_1": {"n": 420, "p": 420},
     "ul12_diode_1": 640,
 }
@@ -406,7 +422,7 @@ def inv_1(template):
     pin(cell, template, "A", 0, 5, "INPUT")
     pin(cell, template, "Y", 1, 3, "OUTPUT")
     power_pins(cell, template)
-    return check_edges(cell)
+    return finish(cell)
 
 
 def nand2_1(template):
@@ -434,7 +450,7 @@ def nand2_1(template):
     pin(cell, template, "B", 0, 5, "INPUT")
     pin(cell, template, "Y", 1, 8, "OUTPUT")
     power_pins(cell, template)
-    return check_edges(cell)
+    return finish(cell)
 
 
 def buf_2(template):
@@ -447,8 +463,8 @@ def buf_2(template):
     spans = slots(start, 7, template.gate_length)
     start += template.track_x(2) - size.contact // 2 - spans[4][0]
     spans, lower, upper = device_rows(cell, template, start, 7, width)
-    lower.draw(0, 6, ["a_n", None, "VGND", None, "X", None, "VGND"], {1: "A", 3: "a_n", 5: "a_n"})
-    upper.draw(0, 6, ["a_n", None, "VPWR", None, "X", None, "VPWR"], {1: "A", 3: "a_n", 5: "a_n"})
+    lower.draw(0, 6, ["a_n", None, "VGND", None, "X", None, "VGND"], {1: "A", 3: "a_n", 5: "a_n"}, widths={1: width["first"]["n"]})
+    upper.draw(0, 6, ["a_n", None, "VPWR", None, "X", None, "VPWR"], {1: "A", 3: "a_n", 5: "a_n"}, widths={1: width["first"]["p"]})
     for index in (2, 6):
         lower.rail(index, "VGND")
         upper.rail(index, "VPWR")
@@ -479,7 +495,7 @@ def buf_2(template):
     pin(cell, template, "A", 1, 5, "INPUT")
     pin(cell, template, "X", 2, 6, "OUTPUT")
     power_pins(cell, template)
-    return check_edges(cell)
+    return finish(cell)
 
 
 def conb_1(template):
@@ -508,7 +524,7 @@ def conb_1(template):
     pin(cell, template, "HI", 1, 8, "OUTPUT")
     pin(cell, template, "LO", 2, 5, "OUTPUT")
     power_pins(cell, template)
-    return check_edges(cell)
+    return finish(cell)
 
 
 def diode_1(template):
@@ -533,7 +549,7 @@ def diode_1(template):
 
     pin(cell, template, "DIODE", 0, 6, "INPUT")
     power_pins(cell, template)
-    return check_edges(cell)
+    return finish(cell)
 
 
 CELLS = {
