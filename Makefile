@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract signoff test lef sizing clean
+.PHONY: all setup views extract signoff test lef sizing gmin clean
 
 all: signoff
 
@@ -41,6 +41,10 @@ test: extract
 # Row-cell sizing benches at tt and ss
 sizing: setup
 	@$(call timed,$(PY) benches/sizing/run.py)
+
+# Leakage of the extracted ul12_inv_1 against gmin at tt and ss
+gmin: extract
+	@$(call timed,$(PY) benches/gmin/sweep.py)
 
 clean:
 	rm -rf build
