@@ -71,3 +71,37 @@ def test_nonzero_ngspice_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "model_library", lambda: tmp_path / "no_models.spice")
     with pytest.raises(run.BenchError, match="exited with 1"):
         run.run_one(deck, "tt", tmp_path / "build", ngspice=str(fake))
+
+
+def test_options_from_config(tmp_path, monkeypatch):
+    print("options: corner.spice carries the [spice] options of the configuration")
+    config = tmp_path / "c.toml"
+    config.write_text('[spice]\noptions = "gmin=2e-18 reltol=1e-4"\n')
+    assert run.spice_options(config) == "gmin=2e-18 reltol=1e-4"
+    monkeypatch.setattr(run, "model_library", lambda: tmp_path / "models.spice")
+    deck = tmp_path / "t.cir"
+    deck.write_text("t\n* expect: vsw\n.end\n")
+    folder = run.prepare(deck, "ss", tmp_path / "build", run.spice_options(config))
+    assert ".option gmin=2e-18 reltol=1e-4\n" in (folder / "corner.spice").read_text()
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('[spice]\noptions = "reltol=1e-4"\n', "state no gmin"),
+    ('[spice]\noptions = "mingmin=1e-15"\n', "state no gmin"),
+    ('[spice]\noptions = ["gmin=1e-15"]\n', "state no gmin"),
+    ('[spice]\ninit = ["set num_threads=1"]\n', "cannot read"),
+    ('[spice]\noptions = "gmin=1e-15\n', "cannot read"),
+    ("", "cannot read"),
+])
+def test_options_without_gmin_fail(tmp_path, text, reason):
+    print(f"options: {text!r} must fail")
+    config = tmp_path / "c.toml"
+    config.write_text(text)
+    with pytest.raises(run.BenchError, match=reason):
+        run.spice_options(config)
+
+
+def test_options_missing_config_fails(tmp_path):
+    print("options: a missing configuration must fail")
+    with pytest.raises(run.BenchError, match="cannot read"):
+        run.spice_options(tmp_path / "none.toml")

@@ -8,11 +8,13 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+CONFIG = ROOT / "signoff" / "ul12.toml"
 CELLS = ("ul12_inv_1", "ul12_nand2_1", "ul12_buf_2", "ul12_conb_1")
 CORNERS = {"tt": ("tt", 25), "ss": ("ss", -40)}
 TIMEOUT = 900
@@ -71,7 +73,19 @@ def model_library():
     return library
 
 
-def prepare(deck, corner, build):
+def spice_options(config=None):
+    """The [spice] options of the sign-off configuration, which must state gmin."""
+    config = Path(config or CONFIG)
+    try:
+        options = tomllib.loads(config.read_text())["spice"]["options"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{config}: cannot read the [spice] options ({error!r})") from error
+    if not isinstance(options, str) or not re.search(r"(?:^|\s)gmin=\S+", options):
+        raise BenchError(f"{config}: the [spice] options {options!r} state no gmin")
+    return options.strip()
+
+
+def prepare(deck, corner, build, options):
     section, temperature = CORNERS[corner]
     folder = build / f"{deck.stem}_{corner}"
     if folder.exists():
@@ -80,7 +94,7 @@ def prepare(deck, corner, build):
 
     # Write the run's options, models and schematics
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "corner.spice").write_text(f"* corner {corner}\n.lib {model_library()} {section}\n.temp {temperature}\n.option gmin=1e-15\n")
+    (folder / "corner.spice").write_text(f"* corner {corner}\n.lib {model_library()} {section}\n.temp {temperature}\n.option {options}\n")
     includes = []
     for cell in CELLS:
         path = ROOT / "cells" / f"{cell}.spice"
@@ -92,9 +106,9 @@ def prepare(deck, corner, build):
     return folder
 
 
-def run_one(deck, corner, build, ngspice="ngspice"):
+def run_one(deck, corner, build, ngspice="ngspice", options=None):
     names = expected_names(deck)
-    folder = prepare(deck, corner, build)
+    folder = prepare(deck, corner, build, options or spice_options())
     log = folder / "ngspice.log"
     try:
         done = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -128,13 +142,18 @@ def main(argv=None):
             print(f"sizing: unknown decks: {', '.join(sorted(unknown))}", file=sys.stderr)
             return 2
         decks = [deck for deck in decks if deck.stem in args.deck]
+    try:
+        options = spice_options()
+    except BenchError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
     jobs = [(deck, corner) for deck in decks for corner in CORNERS]
-    print(f"sizing: {len(jobs)} ngspice runs in {args.build}", flush=True)
+    print(f"sizing: {len(jobs)} ngspice runs in {args.build}, options {options}", flush=True)
 
     def work(job):
         deck, corner = job
         try:
-            results = run_one(deck, corner, args.build, args.ngspice)
+            results = run_one(deck, corner, args.build, args.ngspice, options)
             print(f"  done {deck.stem} {corner}", flush=True)
             return job, results, None
         except BenchError as error:
