@@ -5,7 +5,19 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 run_root=${REVIEW_RUN_DIR:-${TMPDIR:-/tmp}/ul12_review}
 results=$here/results.txt
+config=$here/../../signoff/ul12.toml
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+
+# take gmin and the other simulator options from the sign-off configuration
+options=$(python3 -c 'import sys, tomllib; print(tomllib.load(open(sys.argv[1], "rb"))["spice"]["options"])' "$config") || {
+    echo "cannot read the [spice] options of $config" >&2
+    exit 1
+}
+if ! grep -Eq '(^|[[:space:]])gmin=[^[:space:]]+' <<< "$options"; then
+    echo "the [spice] options of $config state no gmin: $options" >&2
+    exit 1
+fi
+echo "options: $options"
 
 # run each deck in its own folder, bounded
 : > "$results"
@@ -13,6 +25,7 @@ for deck in "$here"/s[1-5]_*.sp; do
     name=$(basename "$deck" .sp)
     folder=$run_root/$name
     mkdir -p "$folder"
+    echo ".option $options" > "$folder/options.spice"
     echo "running $name"
     start=$(date +%s)
     (cd "$folder" && timeout 600 ngspice -b "$deck" > ngspice.log 2>&1) || {

@@ -1,7 +1,8 @@
 * S1 carry multiplexer CIN falling, ideal ramp against ul12_inv_1 driver
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.option gmin=1e-15
+* options.spice is written by run.sh from the [spice] options of signoff/ul12.toml
+.include options.spice
 .temp 25
 
 .param vdd=0.5 tdrv=20n

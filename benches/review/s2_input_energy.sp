@@ -1,7 +1,8 @@
 * S2 energy drawn through CIN into a 10 fF pass node
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.option gmin=1e-15
+* options.spice is written by run.sh from the [spice] options of signoff/ul12.toml
+.include options.spice
 .temp 25
 
 .param vdd=0.5 cload=10f

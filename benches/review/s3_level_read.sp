@@ -2,7 +2,8 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option gmin=1e-15
+* options.spice is written by run.sh from the [spice] options of signoff/ul12.toml
+.include options.spice
 .temp 25
 
 * port order A VGND VNB VPB VPWR Y, as in the kit's netlist

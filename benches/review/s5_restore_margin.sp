@@ -1,7 +1,8 @@
 * S5 restoring margin of a rising pass input, ss -40 C
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.option gmin=1e-15
+* options.spice is written by run.sh from the [spice] options of signoff/ul12.toml
+.include options.spice
 .temp -40
 
 .param vdd=0.5
@@ -71,13 +72,6 @@ print y_min_dc y_skew_dc y_min_dc_a_high
 set y_min_dc = $&y_min_dc
 set y_skew_dc = $&y_skew_dc
 
-* the same level at a thousandth of the gmin
-option gmin=1e-18
-op
-let y_min_dc_low_gmin = v(y_min_dc)
-print y_min_dc_low_gmin
-option gmin=1e-15
-
 * rising pass input over 20 ms
 tran 1u 20m 0 10u
 meas tran y_min_off_1ms find v(y_min_off) at=1m
@@ -95,5 +89,11 @@ let margin_min_10ms = y_min_off_10ms - $v_switch_min
 let margin_skew_dc = $y_skew_dc - $v_switch_skew
 let margin_skew_10ms = y_skew_off_10ms - $v_switch_skew
 print margin_min_dc margin_min_10ms margin_skew_dc margin_skew_10ms
+
+* the DC level again at the leakage floor, last so that no run follows at this gmin
+option gmin=1e-21
+op
+let y_min_dc_gmin_floor = v(y_min_dc)
+print y_min_dc_gmin_floor
 .endc
 .end
