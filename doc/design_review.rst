@@ -52,13 +52,21 @@ repository. The others name the part that will cover them.
    * - R3
      - The default gmin of 1e-12 S holds a slow pass node near 0.2 V at ss and
        -40 C, and its current (2.8 pA against 3.6 fA) outweighs the switching
-       energy over a long window.
+       energy over a long window. Even 1e-15 S sets the leakage of the
+       extracted ul12_inv_1 at ss and -40 C.
      - high
-     - gmin is 1e-15 S, stated once in the [spice] options of
-       ``signoff/ul12.toml``, and the characteriser reads it from there.
-     - The [spice] options of ``signoff/ul12.toml``. Not built
-       yet: the characteriser's test that it uses those options, and a run at
-       both gmin values.
+     - gmin is 2e-18 S, stated once in the [spice] options of
+       ``signoff/ul12.toml``. It is the largest value of ``make gmin`` at which
+       the leakage of ul12_inv_1 lies within 1 % of its value at 1e-21 S, for
+       A low and A high at tt and ss. The sizing and review benches read it
+       from there, and so will the characteriser.
+     - The [[bench]] ``gmin_floor`` (``benches/gmin/floor.sp``) with the
+       [[spec]] rows ``gmin_floor_a_low`` and ``gmin_floor_a_high``, at most
+       1 % at tt and ss, and the planted fault ``gmin_raised``, which puts
+       gmin back to 1e-15 S and fails both rows. ``make gmin`` gives, at ss
+       and -40 C, 390.3 aW (A low) and 304.7 aW (A high) at 1e-15 S,
+       140.8 aW and 55.2 aW at 2e-18 S, and 140.3 aW and 54.7 aW at 1e-21 S.
+       Not built yet: the characteriser's test that it uses those options.
    * - R4
      - Windows scaled from the inverter ring (106 times slower at ss and
        -40 C) end before pass-gate outputs cross 50 %, which slow by 630 to
@@ -122,15 +130,24 @@ repository. The others name the part that will cover them.
        extraction 2 s, sign-off 25 s on 8 cores; 77 s in all on 2 cores).
        Characterisation and the block are not built yet.
 
+The ``gmin_floor`` bench and ``make gmin`` hold VPWR at 0 V and VGND at
+-0.5 V. With VPWR at 0.5 V the supply current of ul12_inv_1 moves in steps of
+about 5e-18 A (2.6 aW) from one gmin to the next, because one bit of a node
+voltage near 0.5 V, across the models' series resistances, is a current of
+that size. That is 5 % of the A-high leakage at ss.
+
 Second review
 -------------
 
 These cases were raised by reading the plan, with nothing simulated. Each one
 was then run as the shortest deck that decides it: one block, one corner,
-schematic level, hand-written netlists in ``benches/review``. Every deck sets
-gmin to 1e-15 S. The multiplexer in S1, S2 and S5 has the review's minimum
-sizes: 0.42 um pass devices, a 0.42 um keeper and a 0.42/0.84 um restoring
-inverter. Drivers and loads are ul12_inv_1 at the widths of its schematic. Its select H is held high (A != B), so CIN passes to COUT.
+schematic level, hand-written netlists in ``benches/review``. Every deck runs
+with the [spice] options of ``signoff/ul12.toml`` (gmin = 2e-18 S), which
+``run.sh`` writes into each run folder as ``options.spice``. The multiplexer
+in S1, S2 and S5 has the review's minimum sizes: 0.42 um pass devices, a
+0.42 um keeper and a 0.42/0.84 um restoring inverter. Drivers and loads are
+ul12_inv_1 at the widths of its schematic. Its select H is held high
+(A != B), so CIN passes to COUT.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +214,11 @@ inverter. Drivers and loads are ul12_inv_1 at the widths of its schematic. Its s
        with little of the 30 mV restoring margin.
      - ``s5_restore_margin.sp``, ss, -40 C, CIN rising, 20 ms. At minimum
        sizes the inverter switches at 0.282 V. With the keeper tied off the
-       node reaches 0.263 V at 10 ms and 0.264 V at DC, a margin of -18 mV,
-       and with the keeper working it is still at 0.264 V after 20 ms. With
+       node reaches 0.263 V at 10 ms and 0.265 V at DC, a margin of -17 mV,
+       and with the keeper working it is still at 0.265 V after 20 ms. With
        the inverter skewed to 1.0/0.84 um the switching point is 0.257 V and
-       the DC margin 7 mV (-3 mV at 10 ms), yet the working cell settles
-       within 10 % of the rail 7.6 ms after the edge.
+       the DC margin 8 mV (-3 mV at 10 ms), yet the working cell settles
+       within 10 % of the rail 7.5 ms after the edge.
      - holds
      - A [[spec]] row requires the delivered level with the keeper disabled
        to exceed the switching point by at least 30 mV, at tt and ss. Not
@@ -212,7 +229,7 @@ because the driver's nfet is in series with the pass device against the
 keeper. At 0.5 V this slows the edge more than twofold, and no table made
 from an ideal ramp contains it.
 
-In S2 the CIN source supplies 1.58 fJ of the 6.18 fJ that the edge draws in
+In S2 the CIN source supplies 1.58 fJ of the 6.17 fJ that the edge draws in
 total. The node takes 5 fC, and CIN supplies at least 3.16 fC of it, so the
 keeper accounts for at most 0.92 fJ of the VPWR share. The rest is
 short-circuit current in the restoring inverter during the slow approach.
@@ -222,6 +239,6 @@ Its met1 sidewall ratio starts at 400, with a thickness of 0.35 um.
 
 In S5 the switching point is taken where the inverter's input equals its
 output, which gives 0.282 V for the minimum inverter at ss and -40 C. R2
-quotes 0.267 V for the same inverter. The DC level of the node moves by less
-than 1 mV between gmin values of 1e-15 S and 1e-18 S, and by less than
-0.1 mV when A is high instead of low.
+quotes 0.267 V for the same inverter. The DC level of the node rises by
+0.7 mV when gmin goes from 1e-15 S to 2e-18 S, by less than 2 uV more at
+1e-21 S, and moves by less than 0.1 mV when A is high instead of low.

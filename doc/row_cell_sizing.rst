@@ -14,15 +14,16 @@ You make every figure below with one command from the repository root::
 
 It runs ``benches/sizing/run.py``, which runs every deck in
 ``benches/sizing/`` at tt 25 C and ss -40 C, at VDD = 0.5 V, with the kit's
-combined model library, ``.option gmin=1e-15`` and ``set num_threads=1``. Each
-run has its own folder ``build/sizing/DECK_CORNER``, and the decks include the
-hand-written schematics of ``cells/``, so that the sized schematic is what is
-simulated. The run takes about 20 s on 8 cores. To run one deck, give
-``-d NAME``.
+combined model library, the [spice] options of ``signoff/ul12.toml`` (gmin =
+2e-18 S) and ``set num_threads=1``. Each run has its own folder
+``build/sizing/DECK_CORNER``, and the decks include the hand-written
+schematics of ``cells/``, so that the sized schematic is what is simulated.
+The run takes about 20 s on 8 cores. To run one deck, give ``-d NAME``.
 
-The runner fails, with the reason, when ngspice exits non-zero or when a
+The runner fails, with the reason, when ngspice exits non-zero, when a
 result that a deck promises in its ``* expect:`` line is missing, repeated,
-garbled or not a number. ``tests/test_sizing.py`` tests that parser.
+garbled or not a number, or when the [spice] options state no gmin.
+``tests/test_sizing.py`` tests that parser and the options.
 
 Use the combined library and not ``libs.tech/ngspice``, whose models are
 fitted at the characterised widths only and jump between width bins. Over the
@@ -122,8 +123,8 @@ ul12_conb_1
 
 Deck ``ul12_conb_1.cir``. The gates are cross-tied: the pfet (gate on LO)
 pulls HI to VPWR and the nfet (gate on HI) pulls LO to VGND. At minimum width
-HI is within 4 pV of VPWR and LO within 1e-17 V of VGND, so both devices stay
-at minimum width.
+HI reads 0.5000 V and LO is within 1e-17 V of VGND, so both devices stay at
+minimum width.
 
 ==================  =======  ===============  ===============
 device              width    tt 25 C          ss -40 C
@@ -131,7 +132,7 @@ device              width    tt 25 C          ss -40 C
 XP0 pfet_01v8       0.42 um
 XN0 nfet_01v8_lvt   0.42 um
 HI                           0.5000 V         0.5000 V
-LO                           -1.7e-18 V       -5.0e-18 V
+LO                           -8.1e-18 V       7.3e-18 V
 ==================  =======  ===============  ===============
 
 Comparison: the 0.42/0.84 inverter

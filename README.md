@@ -23,7 +23,9 @@ Makefile, the tests and the benches alike, and a missing kit fails the run. `mak
 (GDS, .mag and LEF into `build/`) in a few seconds. `make lef` copies the built
 LEF over the committed `lef/` files after a layout change, and `make sizing`
 reruns the ngspice benches that sized the logic cells (see
-`doc/row_cell_sizing.rst`).
+`doc/row_cell_sizing.rst`). `make gmin` sweeps gmin on the extracted
+ul12_inv_1 and fails unless `signoff/ul12.toml` states the value that it
+chooses (design review R3).
 
 ## Sign-off
 
