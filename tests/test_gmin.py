@@ -143,6 +143,8 @@ def test_configured_gmin(tmp_path, options, expected):
     '[spice]\noptions = "gmin=1e-15 gmin=2e-18"\n',
     '[spice]\noptions = "gmin=2e-18x"\n',
     '[spice]\noptions = "gmin=2e-18\n',
+    '[spice]\noptions = ["gmin=2e-18"]\n',
+    '[spice]\noptions = "mingmin=2e-18"\n',
     "",
 ])
 def test_configured_gmin_bad_fails(tmp_path, text):

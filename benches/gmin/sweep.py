@@ -121,6 +121,8 @@ def configured_gmin(config):
         options = tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SweepError(f"{config}: cannot read the [spice] options ({error})") from error
+    if not isinstance(options, str):
+        raise SweepError(f"{config}: [spice] options {options!r} is not a string")
     hits = re.findall(rf"\bgmin\s*=\s*({NUMBER})(?!\S)", options, flags=re.IGNORECASE)
     if len(hits) != 1:
         raise SweepError(f"{config}: [spice] options {options!r} must state gmin exactly once")
