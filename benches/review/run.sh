@@ -6,7 +6,8 @@ here=$(cd "$(dirname "$0")" && pwd)
 run_root=${REVIEW_RUN_DIR:-${TMPDIR:-/tmp}/ul12_review}
 results=$here/results.txt
 config=$here/../../signoff/ul12.toml
-: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -d "$PDK_ROOT/sky130A" ] || { echo "no sky130A kit in $PDK_ROOT: set PDK_ROOT to the folder that holds it" >&2; exit 1; }
 
 # take gmin and the other simulator options from the sign-off configuration
 options=$(python3 -c 'import sys, tomllib; print(tomllib.load(open(sys.argv[1], "rb"))["spice"]["options"])' "$config") || {

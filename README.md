@@ -19,10 +19,15 @@ make test
 This sets up `.venv` with `python3` (set `PYTHON` to use another
 interpreter), builds every view, extracts the cells, runs pytest on them and
 runs `signoff run signoff/ul12.toml`. `PDK_ROOT` defaults to `/opt/pdk` in the
-Makefile, the tests and the benches alike, and a missing kit fails the run. `make views` runs the generators alone
-(GDS, .mag and LEF into `build/`) in a few seconds. `make lef` copies the built
-LEF over the committed `lef/` files after a layout change, and `make sizing`
-reruns the ngspice benches that sized the logic cells (see
+Makefile, the tests and the benches alike, and a missing kit fails the run.
+
+`make views` runs the generators alone (GDS, .mag and LEF into `build/`) in a
+few seconds. Each .mag names its structure in `build/gds` by absolute path
+(GDS_FILE, GDS_START and GDS_END), so Magic writes the template's implant and
+lvtn bands as drawn. Rebuild the views after you move the repository.
+
+`make lef` copies the built LEF over the committed `lef/` files after a layout
+change, and `make sizing` reruns the ngspice benches that sized the logic cells (see
 `doc/row_cell_sizing.rst`). `make gmin` sweeps gmin on the extracted
 ul12_inv_1 and fails unless `signoff/ul12.toml` states the value that it
 chooses (design review R3).
