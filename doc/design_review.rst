@@ -131,10 +131,11 @@ repository. The others name the part that will cover them.
        Characterisation and the block are not built yet.
 
 The ``gmin_floor`` bench and ``make gmin`` hold VPWR at 0 V and VGND at
--0.5 V. With VPWR at 0.5 V the supply current of ul12_inv_1 moves in steps of
-about 5e-18 A (2.6 aW) from one gmin to the next, because one bit of a node
-voltage near 0.5 V, across the models' series resistances, is a current of
-that size. That is 5 % of the A-high leakage at ss.
+-0.5 V. With VPWR at 0.5 V the supply current of ul12_inv_1 was seen to move
+in steps of about 5e-18 A (2.6 aW) from one gmin to the next, which is 5 % of
+the A-high leakage at ss. The cause of these steps was not traced. With the
+supply shifted down, the current at the ground pins agrees with the supply
+current to eight digits.
 
 Second review
 -------------
