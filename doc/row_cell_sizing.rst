@@ -106,17 +106,17 @@ XN1, XN2 nfet_01v8_lvt        2 x 1.10 um
 XP1, XP2 pfet_01v8            2 x 0.42 um
 switching point, stage 1                         0.2627 V         0.2411 V
 rise delay (tplh)                                104 ns           11.5 us
-fall delay (tphl)                                120 ns           11.4 us
+fall delay (tphl)                                124 ns           12.8 us
 ============================  =================  ===============  ===============
 
 Deck ``ul12_buf_2_stages.cir`` is a second estimate of these delays. It
 writes the buffer out from its devices, with each pair of output fingers as
 one device of twice the width, and adds the two stages' delays, each measured
 on its own edge (X rises after a_n falls). ``make sizing`` gives 106 ns rise
-and 120 ns fall at tt, and 10.6 us rise and 11.2 us fall at ss, within 2 % of
+and 123 ns fall at tt, and 10.6 us rise and 12.8 us fall at ss, within 2 % of
 the whole cell at tt and 8 % at ss. The wide device makes the difference at
 ss: with the fingers written as two devices each, the same deck gave
-11.51 us rise and 11.37 us fall at ss, equal to the whole cell.
+11.51 us rise and 12.81 us fall at ss, equal to the whole cell.
 
 ul12_conb_1
 -----------

@@ -7,7 +7,7 @@ ul12_buf_2: first-stage switching point and 50 % delays into 10 fF, 1 ns input r
 .include cells.spice
 VPWR vpwr 0 0.5
 VGND vgnd 0 0
-VA a 0 PWL(0 0 10n 0 11n 0.5 5.00001m 0.5 5.00002m 0)
+VA a 0 PWL(0 0 10n 0 11n 0.5 5.00001m 0.5 5.000011m 0)
 X0 a x vpwr vgnd vpwr vgnd ul12_buf_2
 CL x 0 10f
 .control
