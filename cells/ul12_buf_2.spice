@@ -10,8 +10,8 @@
 * First-stage switching point (A where v(a_n) = v(A)), deck
 * benches/sizing/ul12_buf_2.cir:  tt 25 C 0.2627 V,  ss -40 C 0.2411 V
 * 50 % delays into 10 fF, 1 ns input ramp:
-*   tt  25 C : rise (tplh) 104 ns,   fall (tphl) 124 ns
-*   ss -40 C : rise (tplh) 11.5 us,  fall (tphl) 12.8 us
+*   tt  25 C : rise (tplh) 104 ns,   fall (tphl) 116 ns
+*   ss -40 C : rise (tplh) 11.2 us,  fall (tphl) 12.3 us
 *
 .subckt ul12_buf_2 A X VPWR VGND VPB VNB
 * first stage: A -> a_n

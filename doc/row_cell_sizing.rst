@@ -18,7 +18,7 @@ combined model library, the [spice] options of ``signoff/ul12.toml`` (gmin =
 2e-18 S) and ``set num_threads=1``. Each run has its own folder
 ``build/sizing/DECK_CORNER``, and the decks include the hand-written
 schematics of ``cells/``, so that the sized schematic is what is simulated.
-The run takes about 20 s on 8 cores. To run one deck, give ``-d NAME``.
+The run takes about a minute on 8 cores. To run one deck, give ``-d NAME``.
 
 The runner fails, with the reason, when ngspice exits non-zero, when a
 result that a deck promises in its ``* expect:`` line is missing, repeated,
@@ -96,6 +96,9 @@ ul12_buf_2
 Deck ``ul12_buf_2.cir``. Two inverter stages, ``A -> a_n -> X``. The second
 stage has two fingers of each device, written as two devices in parallel.
 Delays are measured from 50 % to 50 %, into 10 fF, with a 1 ns input ramp.
+The transient steps at 10 ns at most. With a 10 us limit, step control alone
+followed the edges and the tt fall delay came out 6 % long, and the second
+estimate below shared the error, because both decks took the same steps.
 
 ============================  =================  ===============  ===============
 device                        width              tt 25 C          ss -40 C
@@ -105,18 +108,18 @@ XP0 pfet_01v8 (stage 1)       0.42 um
 XN1, XN2 nfet_01v8_lvt        2 x 1.10 um
 XP1, XP2 pfet_01v8            2 x 0.42 um
 switching point, stage 1                         0.2627 V         0.2411 V
-rise delay (tplh)                                104 ns           11.5 us
-fall delay (tphl)                                124 ns           12.8 us
+rise delay (tplh)                                104 ns           11.2 us
+fall delay (tphl)                                116 ns           12.3 us
 ============================  =================  ===============  ===============
 
 Deck ``ul12_buf_2_stages.cir`` is a second estimate of these delays. It
 writes the buffer out from its devices, with each pair of output fingers as
 one device of twice the width, and adds the two stages' delays, each measured
 on its own edge (X rises after a_n falls). ``make sizing`` gives 106 ns rise
-and 123 ns fall at tt, and 10.6 us rise and 12.8 us fall at ss, within 2 % of
+and 116 ns fall at tt, and 10.3 us rise and 12.3 us fall at ss, within 2 % of
 the whole cell at tt and 8 % at ss. The wide device makes the difference at
 ss: with the fingers written as two devices each, the same deck gave
-11.51 us rise and 12.81 us fall at ss, equal to the whole cell.
+11.20 us rise and 12.33 us fall at ss, equal to the whole cell.
 
 ul12_conb_1
 -----------

@@ -15,8 +15,9 @@ dc VA 0 0.5 0.0005
 meas dc m_vsw when v(x0.a_n)=v(a)
 let vsw = m_vsw
 print vsw
-* max step 10 us: the 1 ns ramp is a breakpoint, the edges are step-controlled
-tran 1n 10m 0 10u
+* Keep the step at 10 ns or less. A 10 us limit left step control alone to
+* follow the edges, which made the tt fall delay 6 % long.
+tran 1n 10m 0 10n
 meas tran m_tplh trig v(a) val=0.25 rise=1 targ v(x) val=0.25 rise=1
 meas tran m_tphl trig v(a) val=0.25 fall=1 targ v(x) val=0.25 fall=1
 let tplh = m_tplh

@@ -14,7 +14,8 @@ XN1 x a_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.20 l=0.15
 XP1 x a_n vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 CL x 0 10f
 .control
-tran 1n 10m 0 10u
+* same 10 ns step limit as ul12_buf_2.cir
+tran 1n 10m 0 10n
 meas tran first_rise trig v(a) val=0.25 rise=1 targ v(a_n) val=0.25 fall=1
 meas tran second_rise trig v(a_n) val=0.25 fall=1 targ v(x) val=0.25 rise=1
 meas tran first_fall trig v(a) val=0.25 fall=1 targ v(a_n) val=0.25 rise=1
