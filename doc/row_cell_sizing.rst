@@ -4,9 +4,10 @@ Sizing the first row for 0.5 V
 At 0.5 V both devices of a ul12 gate work below threshold at the switching
 point, and there the pfet_01v8 is not the weaker device, although it carries
 about a third of the nfet_01v8_lvt's current per um with the full supply on
-its gate. The logic cells therefore have wide nfets and minimum pfets. This
-page gives the widths, the figures that chose them and the command that makes
-the figures.
+its gate. The logic cells therefore have wide nfets and minimum pfets, except
+where a stage drives more than its own kind (the first stage of ul12_buf_2).
+This page gives the widths, the figures that chose them and the command that
+makes the figures.
 
 You make every figure below with one command from the repository root::
 
@@ -104,22 +105,113 @@ estimate below shared the error, because both decks took the same steps.
 device                        width              tt 25 C          ss -40 C
 ============================  =================  ===============  ===============
 XN0 nfet_01v8_lvt (stage 1)   1.10 um
-XP0 pfet_01v8 (stage 1)       0.42 um
+XP0 pfet_01v8 (stage 1)       1.10 um
 XN1, XN2 nfet_01v8_lvt        2 x 1.10 um
 XP1, XP2 pfet_01v8            2 x 0.42 um
-switching point, stage 1                         0.2627 V         0.2411 V
-rise delay (tplh)                                104 ns           11.2 us
-fall delay (tphl)                                116 ns           12.3 us
+switching point, stage 1                         0.2756 V         0.2510 V
+rise delay (tplh)                                105 ns           11.2 us
+fall delay (tphl)                                70 ns            7.08 us
 ============================  =================  ===============  ===============
+
+The first stage drives the gates of both output fingers, 3.04 um in all. With
+the minimum pfet of ul12_inv_1 its rising edge was slow, and the fall delay in
+the ring below, where each buffer drives another, was 83 % (tt) and 104 % (ss)
+longer than the rise delay. Its pfet is therefore 1.10 um, one finger, as wide
+as its nfet. Rise and fall in the ring then differ by 3.2 % (tt) and 1.9 %
+(ss), and pfets from 1.0 um to 1.3 um stay within 11 %. The wider pfet raises
+the first stage's switching point from 0.263 V to 0.276 V at tt and from
+0.241 V to 0.251 V at ss.
+
+Into 10 fF the output stage sets the delay, and there the rise delay is 49 %
+(tt) and 59 % (ss) longer than the fall delay. With the 0.42 um first-stage
+pfet the fall delay was the longer, by 12 % and 10 %. The output pfets,
+2 x 0.42 um, also set the rise transition in the ring (see below).
 
 Deck ``ul12_buf_2_stages.cir`` is a second estimate of these delays. It
 writes the buffer out from its devices, with each pair of output fingers as
 one device of twice the width, and adds the two stages' delays, each measured
-on its own edge (X rises after a_n falls). ``make sizing`` gives 106 ns rise
-and 116 ns fall at tt, and 10.3 us rise and 12.3 us fall at ss, within 2 % of
+on its own edge (X rises after a_n falls). ``make sizing`` gives 107 ns rise
+and 69 ns fall at tt, and 10.4 us rise and 6.97 us fall at ss, within 2 % of
 the whole cell at tt and 8 % at ss. The wide device makes the difference at
 ss: with the fingers written as two devices each, the same deck gave
-11.20 us rise and 12.33 us fall at ss, equal to the whole cell.
+11.25 us rise and 7.08 us fall at ss, equal to the whole cell.
+
+ul12_buf_2 in a ring
+--------------------
+
+The sign-off holds ul12_buf_2 to its balance in a ring. Bench ``buf2_ring``
+(``benches/ring/ul12_buf_2_ring.sp``) closes ten ul12_buf_2 with one
+ul12_inv_1, so that each buffer is driven and loaded by another, and measures
+the fifth buffer, X5, from n4 to n5. Two rows of ``signoff/ul12.toml`` bound
+the difference between rise and fall, as (larger - smaller) / smaller, at
+both corners.
+
+==========================  ===================  ==========================  =======
+row                         figure               measured on X5              limit
+==========================  ===================  ==========================  =======
+buf2_delay_balance          td_mismatch_pct      50 % of n4 to 50 % of n5    25 %
+buf2_transition_balance     tr_mismatch_pct      20 % to 80 % of n5          25 %
+==========================  ===================  ==========================  =======
+
+The ring starts with n0 held low. The period differs about a hundredfold
+between tt and ss, so the run doubles its window from 20 us until n5 has
+risen five times, at most ten times, and then measures the fourth rise and
+fall. The step limit is 1/20000 of the window. A ring that does not start, or
+a figure that cannot be measured, ends the run with an error.
+``tests/test_ring.py`` runs the deck's measurements on waveforms with known
+edges, in both orders and just past the limit, and on waveforms that must
+fail.
+
+You run the bench while designing with::
+
+    signoff sim signoff/ul12.toml buf2_ring --corner tt
+    signoff sim signoff/ul12.toml buf2_ring --corner ss --schematic
+
+The first simulates the extracted layout, the second the schematics in
+``cells/``. The layout below is the one drawn with the 0.42 um first-stage
+pfet. The schematic has no wiring and runs about 1.6 times faster.
+
+====================  ======  ========  ========  ========  ========  ========  ========
+netlist               corner  delay,    delay,    delay     trans.,   trans.,   trans.
+                              rise      fall      mismatch  rise      fall      mismatch
+====================  ======  ========  ========  ========  ========  ========  ========
+layout, pfet 0.42     tt      97.2 ns   177.0 ns  82.1 %    37.9 ns   31.3 ns   21.1 %
+layout, pfet 0.42     ss      9.99 us   20.24 us  102.6 %   4.43 us   3.19 us   38.8 %
+schematic, pfet 0.42  tt      60.9 ns   111.3 ns  83.0 %    22.8 ns   20.7 ns   10.4 %
+schematic, pfet 0.42  ss      6.06 us   12.37 us  104.0 %   2.59 us   2.15 us   20.4 %
+schematic, pfet 1.10  tt      70.1 ns   67.9 ns   3.2 %     27.6 ns   14.0 ns   97.1 %
+schematic, pfet 1.10  ss      7.07 us   7.20 us   1.9 %     3.14 us   1.38 us   128 %
+====================  ======  ========  ========  ========  ========  ========  ========
+
+Bench ``buf2_chain`` (``benches/ring/ul12_buf_2_chain.sp``) is a second
+estimate of the delays. A step drives two buffers, the third, X3, is
+measured, and two more load it, as in the ring. A first run with a coarse
+step finds the delay's scale, and a second holds each level for 100 delays
+and steps at a hundredth of one. A coarse step alone misjudged the tt delays
+of the layout as 87.6 ns and 254.7 ns. No row reads this bench, so the
+sign-off does not run it, and you run it with ``signoff sim`` as above. It
+gives 97.1 ns rise and 176.9 ns fall at tt and 9.99 us and 20.24 us at ss on
+the layout, and 70.1 ns and 67.9 ns at tt and 7.06 us and 7.20 us at ss on the
+schematic with the 1.10 um pfet, within 0.1 % of the ring in every case. On
+the layout, where fall is 1.8 times rise, a swapped edge or a factor of 2
+would show.
+
+The transition row is not met, and it stands in ``signoff/pending``. Once the
+delays balance, the output transition is set by the output stage, whose
+2 x 0.42 um pfets pull up about half as fast as its 2 x 1.10 um nfets pull
+down.
+With the minimum first-stage pfet the slow a_n rise slowed X's fall as well,
+which evened the transitions at the cost of the delays. A one-off scan of the
+schematic ring (not part of the benches) over a grid of single-finger first
+stages, nfet 0.42 um to 1.22 um and pfet 0.42 um to 1.55 um, found none that
+holds both rows: where the delays are within 25 % at both corners, the
+transitions stay more than 25 % (tt) and 54 % (ss) apart. ul12_inv_1 has the
+same 1.10/0.42 pair, and in a one-off 11-stage ring of extracted ul12_inv_1
+its delays differ by 16 % (tt) and 19 % (ss) and its transitions by 185 % and
+260 %. Meeting the row needs wider output pfets, which load the first stage in
+turn. With output pfets of 2 x 1.2 um, a 0.50/1.20 um first stage gave 3.0 %
+and 17.7 % at tt and 20.4 % and 20.0 % at ss, which leaves no margin for the
+layout's wiring.
 
 ul12_conb_1
 -----------

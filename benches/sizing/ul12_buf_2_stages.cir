@@ -9,7 +9,7 @@ ul12_buf_2 delays rebuilt from two inverters, stage by stage
 VPWR vpwr 0 0.5
 VA a 0 PWL(0 0 10n 0 11n 0.5 5.00001m 0.5 5.000011m 0)
 XN0 a_n a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.10 l=0.15
-XP0 a_n a vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP0 a_n a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 XN1 x a_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.20 l=0.15
 XP1 x a_n vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 CL x 0 10f

@@ -70,6 +70,6 @@ must place ul12_tap_1 in every row at most 2 x 14 um apart.
 | cells/ | hand-written schematics |
 | verilog/ | functional models |
 | lef/ | committed LEF, rebuilt and compared by sign-off |
-| benches/ | ngspice benches for sizing and for the design-review cases |
+| benches/ | ngspice benches for sizing, the design-review cases and the ul12_buf_2 ring |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design notes |
