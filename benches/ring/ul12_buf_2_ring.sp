@@ -43,7 +43,7 @@ while rises lt 5
   let above = v(n5) gt mid
   let points = length(above)
   let steps = above[1,points-1] - above[0,points-2]
-  let rises = mean(steps gt 0)*(points-1)
+  let rises = floor(mean(steps gt 0)*(points-1) + 0.5)
 end
 
 * measure X5 on its fourth rise and fall
