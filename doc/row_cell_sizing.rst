@@ -118,7 +118,9 @@ the minimum pfet of ul12_inv_1 its rising edge was slow, and the fall delay in
 the ring below, where each buffer drives another, was 83 % (tt) and 104 % (ss)
 longer than the rise delay. Its pfet is therefore 1.10 um, one finger, as wide
 as its nfet. Rise and fall in the ring then differ by 3.2 % (tt) and 1.9 %
-(ss), and pfets from 1.0 um to 1.3 um stay within 11 %. The wider pfet raises
+(ss), and in a one-off scan pfets from 1.0 um to 1.3 um stayed within 11 %.
+With the layout's own extracted wiring and only the first stage's widths
+changed, a one-off run gave 0.0 % (tt) and 6.0 % (ss). The wider pfet raises
 the first stage's switching point from 0.263 V to 0.276 V at tt and from
 0.241 V to 0.251 V at ss.
 
