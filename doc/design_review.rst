@@ -243,3 +243,130 @@ output, which gives 0.282 V for the minimum inverter at ss and -40 C. R2
 quotes 0.267 V for the same inverter. The DC level of the node rises by
 0.7 mV when gmin goes from 1e-15 S to 2e-18 S, by less than 2 uV more at
 1e-21 S, and moves by less than 0.1 mV when A is high instead of low.
+
+Review of the first row
+-----------------------
+
+This review read the views of the first row as they landed and found faults
+that the drawn checks do not see. Each fault was reproduced on the old code
+before the repair, by a run (F1, F2, F4, F6, F7) or by reading the file (F3,
+F5, F8), and each is now held by what the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - fault
+     - repair
+     - covered by
+   * - F1
+     - The A pin of ul12_buf_2 had no track crossing that a met1 router could
+       use, because the a_n met1 lay over it. The A pins of ul12_inv_1 and
+       ul12_nand2_1 and the B pin of ul12_nand2_1 offered one crossing each.
+     - ``ulring/access.py`` counts, for every signal pin, the track crossings
+       where an mcon lies on the pin's li1, clear of other mcons by ct.2, and
+       where one of its two met1 pads (m1.4 on one axis, its end value on the
+       other) lies clear of every other net's met1 by m1.2. The build refuses a
+       cell with a pin of fewer than two, naming the pin. ul12_buf_2 is redrawn
+       on five sites (see F7): A has track column 0 to itself, and a_n runs on
+       met1 from the first stage's drains, one column to the right, below the
+       contact row to the output gates' contact. The inputs of ul12_inv_1,
+       ul12_nand2_1 and ul12_conb_1 carry li1 along their track column. Every
+       signal pin now offers three crossings or more.
+     - ``tests/test_access.py``: every cell, met1 at m1.2 accepted and 5 nm
+       closer refused, ct.2 likewise, a cell with one usable crossing refused,
+       and ``tests/cases/met1_over_pin.py`` (a met1 sheet of a_n over A)
+       refused by the build. ``tests/test_lef.py`` applies the same rule to the
+       committed abstracts, reading only their pins and obstructions.
+   * - F2
+     - Magic's ``gds write`` of a .mag view lost the template's implant, lvtn,
+       npc and areaid.standardc bands (ul12_inv_1: 1.26 um\ :sup:`2` of nsdm
+       against 2.82 um\ :sup:`2` drawn).
+     - Every .mag carries GDS_FILE (an absolute path into ``build/gds``),
+       GDS_START (the byte after STRNAME) and GDS_END (the byte after ENDSTR)
+       beside FIXED_BBOX and the LEF properties. Magic then writes
+       2.8152 um\ :sup:`2` of nsdm and psdm, 2.4012 um\ :sup:`2` of lvtn and
+       5.6304 um\ :sup:`2` of areaid.standardc, as drawn.
+     - ``tests/test_mag.py``: each built view through Magic, from the
+       repository root and from another folder, with an XOR of zero area on
+       every layer of the layer table, pins and labels; the paint alone with
+       GDS_FILE removed on the eight painted layers; a row assembled in Magic;
+       offsets one byte off and a missing GDS file, which fail.
+   * - F3
+     - The LEF tests compared the writer with itself, and the KLayout reading
+       test skipped when PDK_ROOT was unset.
+     - The sample cell of ``tests/cases`` has a hand-written abstract,
+       ``tests/cases/sample_cell.lef``. A missing kit raises an error from
+       ``ulring.tech.pdk_root``, which every test and bench uses with the
+       default ``/opt/pdk``.
+     - ``tests/test_lef.py``: the written abstract equals the hand-written one
+       line by line, one changed figure is seen, the sample's pins lie on their
+       own nets' shapes and its obstructions cover the shapes of no pin. Across
+       the library these two properties are the ``lef`` check of sign-off.
+   * - F4
+     - The generators repeated rule values and placed pads at literal
+       coordinates. With the gate length at 0.18 um four cells failed with
+       "the li1 of Y does not cover its pin box", and with contact_y at
+       1.91 um four cells broke licon.15.
+     - ``ulring.cells.sizes`` takes every drawn size from the rule table, pads
+       and straps are placed from the track grid, and the template checks
+       itself when it is read: the pin grid against the site, contact_y on a
+       track and inside the npc band by licon.15, and the device rows against
+       the implant edge (nsd.5a, psd.5a), the n-well (difftap.8, difftap.9)
+       and lvtn (lvtn.4b, lvtn.3a). The generators also refuse a shape within
+       half its spacing of a cell side and two nets that touch on one layer.
+     - ``tests/test_template.py`` (each limit, just past it and at it),
+       ``tests/test_generators.py::test_longer_gate_builds_clean_or_names_the_cell``.
+       At 0.18 um ul12_inv_1, the tap, fill and diode cells build clean, and
+       ul12_nand2_1, ul12_buf_2 and ul12_conb_1 are refused because their
+       diffusion comes within 0.135 um of a cell side.
+   * - F5
+     - The ul12_buf_2 sizing decks measured the fall delay with a 10 ns ramp,
+       while the documents stated 1 ns.
+     - Both decks ramp in 1 ns and step at 10 ns at most. The 10 us step
+       limit of the old decks had made the tt fall delay 6 % long in both, so
+       the second estimate agreed with the wrong figure. The figures quoted in
+       ``doc/row_cell_sizing.rst`` and ``cells/ul12_buf_2.spice`` are from
+       the new decks.
+     - ``make sizing``, whose second estimate (``ul12_buf_2_stages.cir``)
+       lies within 2 % (tt) and 8 % (ss) of the whole cell.
+   * - F6
+     - gmin at 1e-15 S set the leakage at ss and -40 C (ul12_inv_1: 393 aW
+       and 306 aW against 143 aW and 57.5 aW at 1e-21 S).
+     - gmin is 2e-18 S, the largest value of ``make gmin`` within 1 % of the
+       floor (see R3).
+     - The spec rows ``gmin_floor_a_low`` and ``gmin_floor_a_high`` and the
+       fault ``gmin_raised``, which fails both rows.
+   * - F7
+     - In a ring of extracted cells the fall delay of ul12_buf_2 was 177 ns
+       against a rise of 97 ns at tt, and 20.2 us against 10.0 us at ss,
+       because its 0.42 um first-stage pfet drives both output fingers.
+     - The first-stage pfet is 1.10 um, one finger. The delays in the ring
+       then differ by 0.8 % (tt) and 5.0 % (ss) after extraction. The wider
+       pfet needs a step in the pfet diffusion, and the cell grows from four
+       sites to five.
+     - The [[bench]] ``buf2_ring`` with the [[spec]] row
+       ``buf2_delay_balance`` (at most 25 %), and the planted fault
+       ``buf2_narrow_first_pfet``, which it fails at 77.8 % and 96.7 %. The row
+       ``buf2_transition_balance`` is not met (106 % and 148 %) and stands in
+       ``signoff/pending``.
+   * - F8
+     - ``.ci/run`` checked ``python3`` for venv while the Makefile could pick
+       ``python3.11``, and pytest ran with ``-q``.
+     - Both use ``python3`` unless PYTHON names another, and pytest runs with
+       ``-v -s``, after the views and extraction that its tests read.
+     - ``.ci/run`` and the Makefile.
+
+The three survivors of the mutant draw that lay in the rule checker are now
+caught by ``tests/test_rules.py`` (two cuts that meet at one corner point, and
+a group whose least and greatest x1 differ) and ``tests/test_geometry.py``
+(an intersection given no layer). Taking the least x1 in ``_exact`` never
+changes a verdict, because a group of unequal rectangles is refused anyway, so
+the test checks the size and box in the report. ``tests/test_antenna.py``
+traces the diffusion of every output pin in the built GDS, from its label
+through li1 and licon1, and compares it with ANTENNADIFFAREA. The output Y of
+ul12_inv_1 is worked by hand: (0.055 + 0.17 + 0.04) um x (1.10 + 0.42) um =
+0.4028 um\ :sup:`2`. The wrong-order mutant of ``Row.draw`` that reverses the
+list of pieces leaves every written file unchanged, and only
+``test_contacted_diffusion_carries_its_contacts_net`` sees it.

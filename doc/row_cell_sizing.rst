@@ -119,8 +119,8 @@ the ring below, where each buffer drives another, was 83 % (tt) and 104 % (ss)
 longer than the rise delay. Its pfet is therefore 1.10 um, one finger, as wide
 as its nfet. Rise and fall in the ring then differ by 3.2 % (tt) and 1.9 %
 (ss), and in a one-off scan pfets from 1.0 um to 1.3 um stayed within 11 %.
-With the layout's own extracted wiring and only the first stage's widths
-changed, a one-off run gave 0.0 % (tt) and 6.0 % (ss). The wider pfet raises
+The redrawn layout gives 0.8 % (tt) and 5.0 % (ss) after extraction (table
+below). The wider pfet raises
 the first stage's switching point from 0.263 V to 0.276 V at tt and from
 0.241 V to 0.251 V at ss.
 
@@ -170,8 +170,10 @@ You run the bench while designing with::
     signoff sim signoff/ul12.toml buf2_ring --corner ss --schematic
 
 The first simulates the extracted layout, the second the schematics in
-``cells/``. The layout below is the one drawn with the 0.42 um first-stage
-pfet. The schematic has no wiring and runs about 1.6 times faster.
+``cells/``. The schematic has no wiring and runs about 1.6 times faster. The
+rows for the layout with the 0.42 um pfet come from the four-site cell of the
+first row, and those for the 1.10 um pfet from the five-site cell described
+below, both from ``signoff sim`` on ``build/extracted``.
 
 ====================  ======  ========  ========  ========  ========  ========  ========
 netlist               corner  delay,    delay,    delay     trans.,   trans.,   trans.
@@ -183,7 +185,13 @@ schematic, pfet 0.42  tt      60.9 ns   111.3 ns  83.0 %    22.8 ns   20.7 ns   
 schematic, pfet 0.42  ss      6.06 us   12.37 us  104.0 %   2.59 us   2.15 us   20.4 %
 schematic, pfet 1.10  tt      70.1 ns   67.9 ns   3.2 %     27.6 ns   14.0 ns   97.1 %
 schematic, pfet 1.10  ss      7.07 us   7.20 us   1.9 %     3.14 us   1.38 us   128 %
+layout, pfet 1.10     tt      108.7 ns  107.9 ns  0.8 %     43.9 ns   21.3 ns   106 %
+layout, pfet 1.10     ss      11.23 us  11.79 us  5.0 %     5.11 us   2.06 us   148 %
 ====================  ======  ========  ========  ========  ========  ========  ========
+
+The planted fault ``buf2_narrow_first_pfet`` puts the pfet back to 0.42 um in
+the generator and the schematic alike, so that LVS still passes, and the row
+``buf2_delay_balance`` fails it at 77.8 % (tt) and 96.7 % (ss).
 
 Bench ``buf2_chain`` (``benches/ring/ul12_buf_2_chain.sp``) is a second
 estimate of the delays. A step drives two buffers, the third, X3, is
@@ -212,8 +220,25 @@ same 1.10/0.42 pair, and in a one-off 11-stage ring of extracted ul12_inv_1
 its delays differ by 16 % (tt) and 19 % (ss) and its transitions by 185 % and
 260 %. Meeting the row needs wider output pfets, which load the first stage in
 turn. With output pfets of 2 x 1.2 um, a 0.50/1.20 um first stage gave 3.0 %
-and 17.7 % at tt and 20.4 % and 20.0 % at ss, which leaves no margin for the
-layout's wiring.
+and 17.7 % at tt and 20.4 % and 20.0 % at ss on the schematic, but the same
+sizes drawn and extracted gave 0.2 % and 29 % at tt and 15 % and 38 % at ss
+(delay and transition). Output pfets of 2 x 1.5 um gave 4.4 % and 34 % at tt
+and 12 % and 40 % at ss with a 0.50/1.50 um first stage, and 21 % and 49 % at
+tt with a 0.42/1.50 um one. Those layouts were built in a scratch copy and not
+kept.
+
+Layout
+~~~~~~
+
+The first stage's pfet is wider than the output fingers' pfets, so the pfet
+diffusion steps from 1.10 um to 0.42 um inside the shared VPWR contact. The
+wide part must reach poly.7 (0.25 um) past the first gate and enclose the
+licons, and it must stay poly.4 (0.075 um) from the next gate, so the
+generator leaves 0.06 um more between that contact and the output finger
+(``ulring.cells.jog_gap``). The cell is therefore five sites wide (2.30 um)
+instead of four. The first stage sits one track in from the left side, so that
+A has its own track column with six crossings, and a_n runs on met1 from the
+first stage's drains to the output gates' contact beyond the X strap.
 
 ul12_conb_1
 -----------

@@ -311,17 +311,17 @@ MACRO ul12_buf_2
   CLASS CORE ;
   FOREIGN ul12_buf_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE ul12site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.228000 ;
+    ANTENNAGATEAREA 0.330000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.705 0.775 2.035 ;
-        RECT 0.605 1.705 0.775 2.635 ;
+        RECT 0.145 1.705 0.325 2.035 ;
+        RECT 0.145 1.105 0.315 2.975 ;
     END
   END A
   PIN X
@@ -330,9 +330,9 @@ MACRO ul12_buf_2
     ANTENNADIFFAREA 0.425600 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.385 1.235 1.395 ;
-        RECT 1.065 3.365 1.235 3.695 ;
-        RECT 1.065 0.385 1.235 3.695 ;
+        RECT 1.525 0.385 1.695 1.395 ;
+        RECT 1.525 3.365 1.695 3.695 ;
+        RECT 1.525 0.385 1.695 3.695 ;
     END
   END X
   PIN VPWR
@@ -341,13 +341,13 @@ MACRO ul12_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 1.840 4.165 ;
-        RECT 0.635 3.365 0.805 3.695 ;
-        RECT 1.495 3.365 1.665 3.695 ;
-        RECT 0.635 3.365 0.805 4.080 ;
-        RECT 1.495 3.365 1.665 4.080 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 1.035 2.685 1.205 3.695 ;
+        RECT 1.955 3.365 2.125 3.695 ;
+        RECT 1.035 2.685 1.205 4.080 ;
+        RECT 1.955 3.365 2.125 4.080 ;
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VGND
@@ -356,13 +356,13 @@ MACRO ul12_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.635 0.385 0.805 1.395 ;
-        RECT 1.495 0.385 1.665 1.395 ;
-        RECT 0.635 0.000 0.805 1.395 ;
-        RECT 1.495 0.000 1.665 1.395 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 1.035 0.385 1.205 1.395 ;
+        RECT 1.955 0.385 2.125 1.395 ;
+        RECT 1.035 0.000 1.205 1.395 ;
+        RECT 1.955 0.000 2.125 1.395 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPB
@@ -370,7 +370,7 @@ MACRO ul12_buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.900 2.030 4.270 ;
+        RECT -0.190 1.900 2.490 4.270 ;
     END
   END VPB
   PIN VNB
@@ -378,18 +378,18 @@ MACRO ul12_buf_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 1.900 ;
+        RECT 0.000 0.000 2.300 1.900 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.205 0.385 0.375 1.395 ;
-      RECT 0.205 3.365 0.375 3.695 ;
-      RECT 1.440 1.705 1.610 2.035 ;
+      RECT 0.605 0.385 0.775 1.395 ;
+      RECT 0.605 2.685 0.775 3.695 ;
+      RECT 1.900 1.705 2.070 2.035 ;
     LAYER met1 ;
-      RECT 0.175 1.085 0.405 3.675 ;
-      RECT 0.175 1.115 1.640 1.345 ;
-      RECT 1.410 1.115 1.640 2.015 ;
+      RECT 0.575 1.085 0.805 2.995 ;
+      RECT 0.575 1.115 2.100 1.345 ;
+      RECT 1.870 1.115 2.100 2.015 ;
   END
 END ul12_buf_2
 

@@ -116,3 +116,24 @@ def test_two_nets_touching_are_refused(first, second, gap, refused):
             cells.finish(cell)
     else:
         assert cells.finish(cell) is cell
+
+
+@pytest.mark.parametrize("short, wide_first", [(0, True), (5, True), (0, False), (5, False)])
+def test_diffusion_step_needs_its_gap(short, wide_first):
+    template = Template()
+    cell = cells.frame(template, "step_case", 5)
+    gap = cells.jog_gap() - short
+    gaps = {2: gap} if wide_first else {1: gap}
+    spans = cells.slots(cells.sizes().first_contact, 5, template.gate_length, gaps)
+    row = cells.Row(cell, template, "p", spans, 420)
+    print(f"  {'wide then narrow' if wide_first else 'narrow then wide'} gate, {gap} nm of extra room")
+    widths = {1: 1100} if wide_first else {3: 1100}
+    if short:
+        with pytest.raises(cells.CellError, match=r"step_case: the diffusion of slot 2 steps from 1.1 um to 0.42 um wide"):
+            row.draw(0, 4, ["VPWR", None, "Y", None, "VPWR"], {1: "A", 3: "B"}, widths=widths)
+    else:
+        row.draw(0, 4, ["VPWR", None, "Y", None, "VPWR"], {1: "A", 3: "B"}, widths=widths)
+        for index, net in ((1, "A"), (3, "B")):
+            cells.gate(cell, spans[index], row.y0, row.y1, net)
+        assert rules.check(cell, rules.load()) == []
+        assert sorted(device.width for device in cell.devices) == [420, 1100]

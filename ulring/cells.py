@@ -36,6 +36,8 @@ class Sizes:
     poly_licon_end: int
     poly_endcap: int
     poly_space: int
+    poly_diff: int
+    diff_beyond_gate: int
     diff_space: int
     m1_mcon: int
     m1_mcon_end: int
@@ -74,7 +76,8 @@ def sizes(path=rules.TABLE):
     return Sizes(contact=value("licon.1"), via=value("ct.1"), licon_diff=value("licon.5a"), licon_diff_end=end("licon.5a"),
                  licon_gate=value("licon.11"), li_width=value("li.1"), li_space=value("li.3"), li_end=end("li.5"),
                  poly_licon=value("licon.8"), poly_licon_end=end("licon.8"), poly_endcap=value("poly.8"),
-                 poly_space=value("poly.2"), diff_space=value("difftap.3"), m1_mcon=value("m1.4"), m1_mcon_end=end("m1.4"))
+                 poly_space=value("poly.2"), poly_diff=value("poly.4"), diff_beyond_gate=value("poly.7"),
+                 diff_space=value("difftap.3"), m1_mcon=value("m1.4"), m1_mcon_end=end("m1.4"))
 
 
 def frame(template, name, sites, kind="CORE", logic=True, lvtn="stripe"):
@@ -188,18 +191,23 @@ def tap_1(template):
 
 # Device rows
 
-def slots(start, count, length):
-    """x spans of alternating contact and gate columns, the first a contact at start."""
-    size = sizes()
+def slots(start, count, length, gaps=None):
+    """x spans of alternating contact and gate columns, the first a contact at start. gaps adds room
+    after the slots that it names."""
+    size, gaps = sizes(), gaps or {}
     spans, x = [], start
     for index in range(count):
-        if index % 2 == 0:
-            spans.append((x, x + size.contact))
-            x += size.contact + size.licon_gate
-        else:
-            spans.append((x, x + length))
-            x += length + size.licon_gate
+        width = size.contact if index % 2 == 0 else length
+        spans.append((x, x + width))
+        x += width + size.licon_gate + gaps.get(index, 0)
     return spans
+
+
+def jog_gap():
+    """Room to add after a contact slot whose two gates differ in width, so that the wider piece
+    encloses the licons and still keeps poly.4 from the narrower gate."""
+    size = sizes()
+    return size.licon_diff + size.poly_diff - size.licon_gate
 
 
 class Row:
@@ -257,8 +265,13 @@ class Row:
             if index % 2 == first % 2:
                 x0 = x0 if index == first else spans[index - 1][1]
                 x1 = x1 if index == last else spans[index + 1][0]
+            net = nets[index] if index % 2 == first % 2 else None
+            beside = [gate_width[side] for side in (index - 1, index + 1) if side in gate_width]
+            if len(set(beside)) > 1:
+                self.jog(index, x0, x1, net)
+                continue
             y0, y1 = self.span_y(self.widths[index])
-            cell.add("diff", x0, y0, x1, y1, nets[index] if index % 2 == first % 2 else None)
+            cell.add("diff", x0, y0, x1, y1, net)
 
         model = self.template.nfet if self.polarity == "n" else self.template.pfet
         body = "VNB" if self.polarity == "n" else "VPB"
@@ -268,6 +281,28 @@ class Row:
         for index in range(first, last + 1, 2):
             if index not in bare:
                 self.contacts(index, nets[index])
+
+    def jog(self, index, x0, x1, net):
+        """A contact piece between a wide and a narrow gate: the narrow width across the slot, and the wide
+        width up to poly.4 short of the narrow gate."""
+        size, spans = sizes(), self.spans
+        left, right = self.widths[index - 1], self.widths[index + 1]
+        narrow = self.span_y(min(left, right))
+        wide = self.span_y(max(left, right))
+        self.cell.add("diff", x0, narrow[0], x1, narrow[1], net)
+        if left > right:
+            end = x1 - size.poly_diff
+            reach, cover = end - spans[index - 1][1], end - spans[index][1]
+            self.cell.add("diff", x0, wide[0], end, wide[1], net)
+        else:
+            end = x0 + size.poly_diff
+            reach, cover = spans[index + 1][0] - end, spans[index][0] - end
+            self.cell.add("diff", end, wide[0], x1, wide[1], net)
+        if reach < size.diff_beyond_gate or cover < size.licon_diff:
+            raise CellError(f"{self.cell.name}: the diffusion of slot {index} steps from {max(left, right) / 1000:g} um to "
+                            f"{min(left, right) / 1000:g} um wide in {(x1 - x0) / 1000:g} um, which leaves {reach / 1000:g} um beyond "
+                            f"the wide gate (poly.7, {size.diff_beyond_gate / 1000:g} um) and {cover / 1000:g} um around the licons "
+                            f"(licon.5a, {size.licon_diff / 1000:g} um)")
 
     def contacts(self, index, net):
         """A column of licons with its li1 strap."""
@@ -401,7 +436,7 @@ def via(cell, x0, y0, net):
 WIDTHS = {
     "ul12_inv_1": {"n": 1100, "p": 420},
     "ul12_nand2_1": {"n": 1100, "p": 420},
-    "ul12_buf_2": {"n": 1100, "p": 420, "first": {"n": 1100, "p": 420}},
+    "ul12_buf_2": {"n": 1100, "p": 420, "first": {"n": 1100, "p": 1100}},
     "ul12_conb_1": {"n": 420, "p": 420},
     "ul12_diode_1": 640,
 }
@@ -456,13 +491,20 @@ def nand2_1(template):
 def buf_2(template):
     size = sizes()
     width = WIDTHS["ul12_buf_2"]
-    cell = frame(template, "ul12_buf_2", 4)
+    cell = frame(template, "ul12_buf_2", 5)
 
-    # Shift the rows so that the X column lies on its track
+    # Leave room where the first stage's devices differ in width from the output's, and put X on its track
+    gaps = {}
+    for polarity in ("n", "p"):
+        if width["first"][polarity] > width[polarity]:
+            gaps[2] = jog_gap()
+        elif width["first"][polarity] < width[polarity]:
+            gaps[1] = jog_gap()
     start = size.first_contact
-    spans = slots(start, 7, template.gate_length)
-    start += template.track_x(2) - size.contact // 2 - spans[4][0]
-    spans, lower, upper = device_rows(cell, template, start, 7, width)
+    spans = slots(start, 7, template.gate_length, gaps)
+    start += track_box(template, 3, 0)[0] - spans[4][0]
+    spans = slots(start, 7, template.gate_length, gaps)
+    lower, upper = Row(cell, template, "n", spans, width["n"]), Row(cell, template, "p", spans, width["p"])
     lower.draw(0, 6, ["a_n", None, "VGND", None, "X", None, "VGND"], {1: "A", 3: "a_n", 5: "a_n"}, widths={1: width["first"]["n"]})
     upper.draw(0, 6, ["a_n", None, "VPWR", None, "X", None, "VPWR"], {1: "A", 3: "a_n", 5: "a_n"}, widths={1: width["first"]["p"]})
     for index in (2, 6):
@@ -471,15 +513,14 @@ def buf_2(template):
     for index, net in ((1, "A"), (3, "a_n"), (5, "a_n")):
         gate(cell, spans[index], lower.y0, upper.y1, net)
 
-    # Contact A left of its gate and carry its li1 over the rail column to the next track
+    # Contact A on the first track, clear of the first stage
     y0, y1, li_y0, li_y1 = contact_row(template)
-    poly_contact(cell, template, licon_x(cell, template, 0), spans[1], "A", reach=(track_box(template, 0, 0)[0], track_box(template, 1, 0)[2]))
-    column_strap(cell, template, "A", 1, (5, 6, 7))
+    input_pad(cell, template, "A", spans[1], 0, (3, 4, 5, 6, 7, 8))
 
     # Bridge the output fingers' gates under the X strap and contact them beyond it
     cell.add("poly", spans[3][0], y0 - size.poly_licon_end, spans[5][1], y1 + size.poly_licon_end, "a_n")
     poly_contact(cell, template, spans[5][1], spans[5], "a_n")
-    output_strap(cell, template, "X", lower, upper, 4, 2)
+    output_strap(cell, template, "X", lower, upper, 4, 3)
 
     # Carry a_n on met1: up the first stage's drains, across below the contact row and up to the bridge
     x0 = spans[0][0]
@@ -492,8 +533,8 @@ def buf_2(template):
     cell.add("met1", x0 - enclose, bottom - enclose, right + size.via + enclose, bottom + size.via + enclose, "a_n")
     cell.add("met1", right - enclose, bottom - enclose, right + size.via + enclose, y1 + end, "a_n")
 
-    pin(cell, template, "A", 1, 5, "INPUT")
-    pin(cell, template, "X", 2, 6, "OUTPUT")
+    pin(cell, template, "A", 0, 5, "INPUT")
+    pin(cell, template, "X", 3, 6, "OUTPUT")
     power_pins(cell, template)
     return finish(cell)
 

@@ -45,7 +45,7 @@ specification's locked part and is never edited here.
 | cell | function | pins | sites |
 |---|---|---|---|
 | ul12_inv_1 | Y = !A | A, Y | 3 |
-| ul12_buf_2 | X = A, double output drive | A, X | 4 |
+| ul12_buf_2 | X = A, double output drive | A, X | 5 |
 | ul12_nand2_1 | Y = !(A & B) | A, B, Y | 3 |
 | ul12_conb_1 | HI = 1, LO = 0 | HI, LO | 3 |
 | ul12_diode_1 | antenna diode | DIODE | 2 |
