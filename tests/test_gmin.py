@@ -35,7 +35,7 @@ def test_parse_good_output():
     ("leak_a_high = ", "garbled"),
     ("leak_a_high 5.47e-17", "garbled"),
     ("leak_a_high = 5.47e-17 W", "garbled"),
-    ("leak_a_high = nan", "garbled|not a positive"),
+    ("leak_a_high = nan", "garbled"),
     ("leak_a_high = -5.47e-17", "not a positive"),
     ("leak_a_high = 0.000000e+00", "not a positive"),
 ])
@@ -47,9 +47,9 @@ def test_parse_garbled_fails(line, reason):
 
 def test_parse_missing_fails():
     print("parser: a missing state or an empty output must fail")
-    with pytest.raises(sweep.SweepError, match="leak_a_high: printed 0 times"):
+    with pytest.raises(sweep.SweepError, match="leak_a_high: missing"):
         sweep.parse_leakage("leak_a_low = 1.4e-16\nleak_a_high_floor = 5.4e-17\n")
-    with pytest.raises(sweep.SweepError, match="leak_a_low: printed 0 times"):
+    with pytest.raises(sweep.SweepError, match="leak_a_low: missing"):
         sweep.parse_leakage("")
 
 
@@ -171,8 +171,8 @@ def fake_ngspice(tmp_path, body):
 @pytest.mark.parametrize("body, reason", [
     ("echo 'leak_a_low = 1.4e-16'\necho 'leak_a_high = 5.5e-17'\nexit 1\n", "exited with 1"),
     ("echo 'Error: no such vector'\necho 'leak_a_low = 1.4e-16'\necho 'leak_a_high = 5.5e-17'\n", "reported an error"),
-    ("echo 'leak_a_low = 1.4e-16'\n", "leak_a_high: printed 0 times"),
-    ("exit 0\n", "printed 0 times"),
+    ("echo 'leak_a_low = 1.4e-16'\n", "leak_a_high: missing"),
+    ("exit 0\n", "missing"),
 ])
 def test_run_one_bad_ngspice_fails(tmp_path, monkeypatch, body, reason):
     print(f"runner: must fail with {reason!r}")

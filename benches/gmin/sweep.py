@@ -3,7 +3,7 @@
 
 import argparse
 import csv
-import math
+import importlib.util
 import os
 import re
 import shutil
@@ -24,7 +24,11 @@ FLOOR = 1e-21
 TOLERANCE_PCT = 1.0
 GMINS = (1e-12, 1e-13, 1e-14, 1e-15, 1e-16, 5e-17, 2e-17, 1e-17, 5e-18, 2e-18, 1e-18, 5e-19, 2e-19, 1e-19, 1e-20, 1e-21)
 TIMEOUT = 300
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+
+# Share the sizing runner's parser of `name = number` lines
+_spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
+sizing = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sizing)
 
 DECK = """\
 ul12_inv_1 leakage at gmin = {gmin:g} S, {corner}
@@ -33,8 +37,8 @@ ul12_inv_1 leakage at gmin = {gmin:g} S, {corner}
 .temp {temperature}
 .option gmin={gmin:g}
 
-* VPWR sits at 0 V and VGND at -VDD. At 0.5 V the last bit of a node voltage
-* across the models' series resistances is about 5e-18 A, 5 % of the leakage.
+* VPWR sits at 0 V and VGND at -VDD. With VPWR at 0.5 V the supply current
+* moved in steps of about 5e-18 A, 5 % of the leakage at ss.
 Vss vss 0 {{-{vdd}}}
 
 Vlow vdd_low 0 0
@@ -61,24 +65,16 @@ class SweepError(Exception):
 
 def parse_leakage(text):
     """{state: watts} from the `leak_STATE = number` lines of one run."""
-    found, problems = {}, []
+    try:
+        printed = sizing.parse_results(text, [f"leak_{state}" for state in STATES])
+    except sizing.BenchError as error:
+        raise SweepError(str(error)) from None
+    found = {}
     for state in STATES:
-        name = f"leak_{state}"
-        hits = [line for line in text.splitlines() if re.split(r"[\s=]", line.strip(), maxsplit=1)[0].lower() == name]
-        if len(hits) != 1:
-            problems.append(f"{name}: printed {len(hits)} times")
-            continue
-        match = re.fullmatch(rf"\s*{name}\s*=\s*({NUMBER})\s*", hits[0], flags=re.IGNORECASE)
-        if not match:
-            problems.append(f"{name}: garbled line {hits[0]!r}")
-            continue
-        value = float(match.group(1))
-        if not math.isfinite(value) or value <= 0:
-            problems.append(f"{name}: {value!r} is not a positive leakage")
-            continue
+        value = printed[f"leak_{state}"]
+        if value <= 0:
+            raise SweepError(f"leak_{state}: {value!r} is not a positive leakage")
         found[state] = value
-    if problems:
-        raise SweepError("; ".join(problems))
     return found
 
 
@@ -123,7 +119,7 @@ def configured_gmin(config):
         raise SweepError(f"{config}: cannot read the [spice] options ({error})") from error
     if not isinstance(options, str):
         raise SweepError(f"{config}: [spice] options {options!r} is not a string")
-    hits = re.findall(rf"\bgmin\s*=\s*({NUMBER})(?!\S)", options, flags=re.IGNORECASE)
+    hits = re.findall(rf"\bgmin\s*=\s*({sizing.NUMBER})(?!\S)", options, flags=re.IGNORECASE)
     if len(hits) != 1:
         raise SweepError(f"{config}: [spice] options {options!r} must state gmin exactly once")
     return float(hits[0])
