@@ -125,10 +125,14 @@ repository. The others name the part that will cover them.
      - medium (not yet shown)
      - The first build times every stage on this machine, and the plan is
        revised where a stage is over its budget.
-     - Stage times measured by ``CI=true bash .ci/run`` on this machine, with
-       every stage under its budget (set-up 17 s, pytest 21 s, views 11 s,
-       extraction 2 s, sign-off 25 s on 8 cores; 77 s in all on 2 cores).
-       Characterisation and the block are not built yet.
+     - Stage times measured by ``CI=true bash .ci/run`` on a clean clone on
+       this machine, with every stage under its budget. At commit f567965 on
+       2 cores (``taskset -c 0,1``): set-up 16 s, views 13 s, extraction 5 s,
+       pytest 71 s, sign-off 163 s (spec 77 s with the buffer ring, faults
+       86 s), 269 s in all. At commit cc19252 on 8 cores the same stages took
+       16 s, 11 s, 2 s, 79 s and 165 s, 274 s in all, because the sign-off's
+       ngspice runs are single-threaded. Characterisation and the block are
+       not built yet.
 
 The ``gmin_floor`` bench and ``make gmin`` hold VPWR at 0 V and VGND at
 -0.5 V. With VPWR at 0.5 V the supply current of ul12_inv_1 was seen to move
