@@ -128,8 +128,8 @@ repository. The others name the part that will cover them.
      - Stage times measured by ``CI=true bash .ci/run`` on a clean clone on
        this machine, with every stage under its budget. At commit f567965 on
        2 cores (``taskset -c 0,1``): set-up 16 s, views 13 s, extraction 5 s,
-       pytest 71 s, sign-off 163 s (spec 77 s with the buffer ring, faults
-       86 s), 269 s in all. At commit cc19252 on 8 cores the same stages took
+       pytest 71 s, sign-off 163 s (spec 65 s with the buffer ring, faults
+       96 s), 269 s in all. At commit cc19252 on 8 cores the same stages took
        16 s, 11 s, 2 s, 79 s and 165 s, 274 s in all, because the sign-off's
        ngspice runs are single-threaded. Characterisation and the block are
        not built yet.
