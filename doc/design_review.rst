@@ -130,9 +130,8 @@ repository. The others name the part that will cover them.
        2 cores (``taskset -c 0,1``): set-up 16 s, views 13 s, extraction 5 s,
        pytest 71 s, sign-off 163 s (spec 65 s with the buffer ring, faults
        96 s), 269 s in all. At commit cc19252 on 8 cores the same stages took
-       16 s, 11 s, 2 s, 79 s and 165 s, 274 s in all. The two are alike
-       because the sign-off's ngspice runs are single-threaded and mostly run
-       one after another. Characterisation and the block are not built yet.
+       16 s, 11 s, 2 s, 79 s and 165 s, 274 s in all. The two are alike,
+       so these stages gain nothing from more cores on this machine. Characterisation and the block are not built yet.
 
 The ``gmin_floor`` bench and ``make gmin`` hold VPWR at 0 V and VGND at
 -0.5 V. With VPWR at 0.5 V the supply current of ul12_inv_1 was seen to move
