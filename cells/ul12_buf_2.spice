@@ -2,7 +2,7 @@
 *
 * Figures made by `python3 benches/sizing/run.py` (from the repository root;
 * ngspice 45, sky130A combined models (libs.tech/combined, continuous FETs),
-* VDD = 0.5 V, .option gmin=1e-15).
+* VDD = 0.5 V, the [spice] options of signoff/ul12.toml, gmin = 2e-18 S).
 * Widths (l = 0.15 um):
 *   stage 1 (A -> a_n): XN0 nfet_01v8_lvt 1.10 um, XP0 pfet_01v8 1.10 um
 *   stage 2 (a_n -> X): XN1, XN2 nfet_01v8_lvt 2 x 1.10 um,
