@@ -105,3 +105,19 @@ def test_options_missing_config_fails(tmp_path):
     print("options: a missing configuration must fail")
     with pytest.raises(run.BenchError, match="cannot read"):
         run.spice_options(tmp_path / "none.toml")
+
+
+def test_options_are_printed(capsys):
+    print("runner: --options prints the configuration's [spice] options")
+    assert run.main(["--options"]) == 0
+    printed = capsys.readouterr().out.strip().splitlines()[-1]
+    assert printed == run.spice_options() and "gmin=" in printed
+
+
+def test_options_without_gmin_fail(tmp_path, monkeypatch, capsys):
+    print("runner: --options fails on a configuration that states no gmin")
+    config = tmp_path / "c.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    monkeypatch.setattr(run, "CONFIG", config)
+    assert run.main(["--options"]) == 1
+    assert "state no gmin" in capsys.readouterr().err

@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -113,12 +112,11 @@ def choose_gmin(sweep, tolerance=TOLERANCE_PCT):
 
 
 def configured_gmin(config):
+    """The one gmin that the [spice] options of the configuration state."""
     try:
-        options = tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"{config}: cannot read the [spice] options ({error})") from error
-    if not isinstance(options, str):
-        raise SweepError(f"{config}: [spice] options {options!r} is not a string")
+        options = sizing.spice_options(config)
+    except sizing.BenchError as error:
+        raise SweepError(str(error)) from None
     hits = re.findall(rf"\bgmin\s*=\s*({sizing.NUMBER})(?!\S)", options, flags=re.IGNORECASE)
     if len(hits) != 1:
         raise SweepError(f"{config}: [spice] options {options!r} must state gmin exactly once")
@@ -126,10 +124,10 @@ def configured_gmin(config):
 
 
 def model_library():
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech", "combined", "sky130.lib.spice")
-    if not library.is_file():
-        raise SweepError(f"sky130 model library not found: {library}")
-    return library
+    try:
+        return sizing.model_library()
+    except sizing.BenchError as error:
+        raise SweepError(str(error)) from None
 
 
 def run_one(corner, gmin, build, ngspice="ngspice"):

@@ -5,19 +5,11 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 run_root=${REVIEW_RUN_DIR:-${TMPDIR:-/tmp}/ul12_review}
 results=$here/results.txt
-config=$here/../../signoff/ul12.toml
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 [ -d "$PDK_ROOT/sky130A" ] || { echo "no sky130A kit in $PDK_ROOT: set PDK_ROOT to the folder that holds it" >&2; exit 1; }
 
 # take gmin and the other simulator options from the sign-off configuration
-options=$(python3 -c 'import sys, tomllib; print(tomllib.load(open(sys.argv[1], "rb"))["spice"]["options"])' "$config") || {
-    echo "cannot read the [spice] options of $config" >&2
-    exit 1
-}
-if ! grep -Eq '(^|[[:space:]])gmin=[^[:space:]]+' <<< "$options"; then
-    echo "the [spice] options of $config state no gmin: $options" >&2
-    exit 1
-fi
+options=$(python3 "$here/../sizing/run.py" --options) || exit 1
 echo "options: $options"
 
 # run each deck in its own folder, bounded

@@ -133,7 +133,15 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--ngspice", default=os.environ.get("NGSPICE", "ngspice"))
+    parser.add_argument("--options", action="store_true", help="print the configuration's [spice] options and stop")
     args = parser.parse_args(argv)
+    if args.options:
+        try:
+            print(spice_options())
+        except BenchError as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     decks = sorted(HERE.glob("*.cir"))
     if args.deck:
