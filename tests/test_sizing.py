@@ -114,7 +114,7 @@ def test_options_are_printed(capsys):
     assert printed == run.spice_options() and "gmin=" in printed
 
 
-def test_options_without_gmin_fail(tmp_path, monkeypatch, capsys):
+def test_printing_options_without_gmin_fails(tmp_path, monkeypatch, capsys):
     print("runner: --options fails on a configuration that states no gmin")
     config = tmp_path / "c.toml"
     config.write_text('[spice]\noptions = "reltol=1e-4"\n')
