@@ -19,6 +19,12 @@ module ul12_conb_1 (output HI, output LO);
   assign LO = 1'b0;
 endmodule
 
+module ul12_muxfa_1 (input A, input B, input CIN, output COUT, output SUM);
+  wire h = A ^ B;
+  assign SUM = h ? ~COUT : CIN;
+  assign COUT = h ? CIN : A;
+endmodule
+
 module ul12_tap_1 ();
 endmodule
 
