@@ -35,6 +35,7 @@ class Sizes:
     poly_licon: int
     poly_licon_end: int
     poly_endcap: int
+    poly_width: int
     poly_space: int
     poly_diff: int
     diff_beyond_gate: int
@@ -76,7 +77,7 @@ def sizes(path=rules.TABLE):
     return Sizes(contact=value("licon.1"), via=value("ct.1"), licon_diff=value("licon.5a"), licon_diff_end=end("licon.5a"),
                  licon_gate=value("licon.11"), li_width=value("li.1"), li_space=value("li.3"), li_end=end("li.5"),
                  poly_licon=value("licon.8"), poly_licon_end=end("licon.8"), poly_endcap=value("poly.8"),
-                 poly_space=value("poly.2"), poly_diff=value("poly.4"), diff_beyond_gate=value("poly.7"),
+                 poly_width=value("poly.1a"), poly_space=value("poly.2"), poly_diff=value("poly.4"), diff_beyond_gate=value("poly.7"),
                  diff_space=value("difftap.3"), m1_mcon=value("m1.4"), m1_mcon_end=end("m1.4"))
 
 
@@ -304,12 +305,19 @@ class Row:
                             f"the wide gate (poly.7, {size.diff_beyond_gate / 1000:g} um) and {cover / 1000:g} um around the licons "
                             f"(licon.5a, {size.licon_diff / 1000:g} um)")
 
-    def contacts(self, index, net):
-        """A column of licons with its li1 strap."""
+    def contacts(self, index, net, low=None):
+        """A column of licons with its li1 strap. low keeps the strap at or above that height, with fewer
+        licons where it must."""
         size = sizes()
         x0, x1 = self.spans[index]
         width = self.widths[index]
         y0, _ = self.span_y(width)
+        if low is not None:
+            floor = up(max(low + size.li_end, y0 + size.licon_diff_end))
+            width -= floor - y0
+            y0 = floor
+            if width < size.contact + size.licon_diff_end:
+                raise CellError(f"{self.cell.name}: slot {index} has no room for a licon above {low / 1000:g} um")
         count = max(1, (width - 2 * size.licon_diff_end + size.contact) // (2 * size.contact))
         span = count * size.contact + (count - 1) * size.contact
         bottom = y0 + (width - span) // 2
@@ -332,6 +340,12 @@ class Row:
 
     def strap_of(self, index):
         return self.straps[index]
+
+    def reach(self, index, net, low, high):
+        """Stretch a contact column's strap over low to high."""
+        x0, x1 = self.spans[index]
+        strap = self.straps[index]
+        self.cell.add("li1", x0, min(low, strap[0]), x1, max(high, strap[1]), net)
 
 
 def device_rows(cell, template, start, count, width):
@@ -431,6 +445,29 @@ def via(cell, x0, y0, net):
     cell.add("mcon", x0, y0, x0 + size.via, y0 + size.via, net)
 
 
+def via_pad(cell, x, y, net, along="x"):
+    """An mcon centred on (x, y) with its met1 pad, the longer enclosure along x or y."""
+    size = sizes()
+    half = size.via // 2
+    via(cell, x - half, y - half, net)
+    wide, narrow = half + size.m1_mcon_end, half + size.m1_mcon
+    if along == "x":
+        cell.add("met1", x - wide, y - narrow, x + wide, y + narrow, net)
+    else:
+        cell.add("met1", x - narrow, y - wide, x + narrow, y + wide, net)
+
+
+def gate_bar(cell, template, first, last, net):
+    """Poly below the nfet row joining the gates from span first to span last, as low as the flipped
+    row below allows."""
+    size = sizes()
+    top = template.nfet_bottom - size.poly_diff
+    bottom = up((size.poly_space + 1) // 2)
+    if top - bottom < size.poly_width:
+        raise CellError(f"{cell.name}: a poly bar below the nfet row has {(top - bottom) / 1000:g} um, less than poly.1a")
+    cell.add("poly", first[0], bottom, last[1], top, net)
+
+
 # Cells
 
 WIDTHS = {
@@ -439,7 +476,25 @@ WIDTHS = {
     "ul12_buf_2": {"n": 1100, "p": 420, "first": {"n": 1100, "p": 1100}},
     "ul12_conb_1": {"n": 420, "p": 420},
     "ul12_diode_1": 640,
+    # total width in nm and finger count of every schematic device
+    "ul12_muxfa_1": {
+        "XN0": (1100, 1), "XP0": (420, 1), "XN1": (1100, 1), "XP1": (420, 1),
+        "XN2": (840, 1), "XN3": (840, 1), "XP2": (420, 1), "XN4": (3600, 3), "XP3": (420, 1),
+        "XN5": (420, 1), "XN6": (3600, 3), "XP4": (420, 1), "XN7": (2400, 2), "XP5": (420, 1),
+        "XN8": (840, 1), "XN9": (840, 1), "XP6": (420, 1), "XN10": (2400, 2), "XP7": (420, 1),
+    },
 }
+
+
+def finger_widths(name):
+    """Width of one finger of every device in a WIDTHS entry of totals and finger counts."""
+    found = {}
+    for device, (total, count) in WIDTHS[name].items():
+        width = total // count
+        if count < 1 or width * count != total or width % GRID:
+            raise CellError(f"{name}: {device} of {total / 1000:g} um does not split into {count} fingers on the {GRID} nm grid")
+        found[device] = width
+    return found
 
 
 def inv_1(template):
@@ -593,6 +648,219 @@ def diode_1(template):
     return finish(cell)
 
 
+def muxfa_1(template):
+    """Full adder of three energy-restored multiplexers. The nfet row holds five strips: the input
+    inverters, the xor pass pair, XN4, the carry and sum pass devices, then XN7 and XN10."""
+    size = sizes()
+    name = "ul12_muxfa_1"
+    width = finger_widths(name)
+    cell = frame(template, name, 24)
+    y0, y1, li_y0, li_y1 = contact_row(template)
+
+    # Slot nets: contacts on even slots, gates on odd ones
+    lower_nets = {0: "b_n", 2: "VGND", 4: "a_n", 6: "b_n", 8: "h", 10: "B",
+                  12: "h_n", 14: "VGND", 16: "h_n", 18: "VGND",
+                  20: "A", 22: "COUT", 24: "CIN", 26: "COUT", 28: "CIN", 30: "SUM", 32: "cout_n",
+                  34: "VGND", 36: "cout_n", 38: "VGND", 40: "sum_n", 42: "VGND"}
+    lower_gates = {1: ("B", "XN1"), 3: ("A", "XN0"), 7: ("A", "XN3"), 9: ("a_n", "XN2"),
+                   13: ("h", "XN4"), 15: ("h", "XN4"), 17: ("h", "XN4"),
+                   21: ("h_n", "XN5"), 23: ("h", "XN6"), 25: ("h", "XN6"), 27: ("h", "XN6"),
+                   29: ("h_n", "XN8"), 31: ("h", "XN9"),
+                   35: ("COUT", "XN7"), 37: ("COUT", "XN7"), 39: ("SUM", "XN10"), 41: ("SUM", "XN10")}
+    strips = ((0, 4), (6, 10), (12, 18), (20, 32), (34, 42))
+    upper_nets = {0: "b_n", 2: "VPWR", 4: "a_n", 16: "h_n", 18: "VPWR", 20: "h",
+                  32: "COUT", 34: "VPWR", 36: "cout_n", 40: "sum_n", 42: "VPWR", 44: "SUM"}
+    upper_gates = {1: ("B", "XP1"), 3: ("A", "XP0"), 17: ("h", "XP3"), 19: ("h_n", "XP2"),
+                   33: ("cout_n", "XP4"), 35: ("COUT", "XP5"), 41: ("SUM", "XP7"), 43: ("sum_n", "XP6")}
+    upper_strips = ((0, 4), (16, 20), (32, 36), (40, 44))
+    keepers = (19, 33, 43)
+    lower_width = {index: width[device] for index, (_, device) in lower_gates.items()}
+    upper_width = {index: width[device] for index, (_, device) in upper_gates.items()}
+
+    # Space the slots: strip breaks, jogs, contact pitch and the A drop between two contacts
+    half_li = size.li_width // 2
+    pitch = template.gate_length + 2 * size.licon_gate + size.contact
+    wall = size.li_space + size.li_width - pitch // 2
+    pad = size.poly_space + size.contact + 2 * size.poly_licon - pitch
+    room = size.diff_space + 2 * size.licon_diff - 2 * size.licon_gate - template.gate_length
+    gaps = {5: room, 10: room, 19: wall, 20: wall, 30: pad, 32: room, 38: pad, 43: wall}
+    for first, last in strips:
+        for index in range(first + 2, last, 2):
+            left, right = lower_width[index - 1], lower_width[index + 1]
+            if left != right:
+                side = index - 1 if left < right else index
+                gaps[side] = gaps.get(side, 0) + jog_gap()
+    spans = slots(size.first_contact, 45, template.gate_length, gaps)
+    x = [(span[0] + span[1]) // 2 for span in spans]
+    if spans[44][1] + size.licon_diff + size.diff_edge > cell.width:
+        raise CellError(f"{name}: the slots end at {spans[44][1] / 1000:g} um, past the {cell.width / 1000:g} um cell")
+
+    # Draw the device rows
+    lower = Row(cell, template, "n", spans, template.min_width)
+    upper = Row(cell, template, "p", spans, template.min_width)
+    gate_nets = {index: net for index, (net, _) in lower_gates.items()}
+    for first, last in strips:
+        bare = (26,) if first == 20 else ()
+        lower.draw(first, last, lower_nets, gate_nets, bare=bare, widths={index: lower_width[index] for index in range(first + 1, last, 2)})
+    gate_nets = {index: net for index, (net, _) in upper_gates.items()}
+    for first, last in upper_strips:
+        upper.draw(first, last, upper_nets, gate_nets, widths={index: upper_width[index] for index in range(first + 1, last, 2)})
+    for index in (2, 14, 18, 34, 38, 42):
+        lower.rail(index, "VGND")
+    for index in (2, 18, 34, 42):
+        upper.rail(index, "VPWR")
+
+    # Draw the gates, nfet-only ones up to the contact row where they are contacted
+    top = {index: lower.span_y(lower_width[index])[1] for index in lower_gates}
+    contacted = (1, 7, 13, 21, 23, 29, 31, 37, 39)
+    for index, (net, _) in lower_gates.items():
+        high = upper.y1 if index in upper_gates else top[index]
+        gate(cell, spans[index], lower.y0, high, net)
+        if index in contacted and index not in upper_gates:
+            cell.add("poly", spans[index][0], high + size.poly_endcap, spans[index][1], y0 - size.poly_licon_end, net)
+    for index in keepers:
+        net = upper_gates[index][0]
+        gate(cell, spans[index], upper.y0, upper.y1, net)
+        cell.add("poly", spans[index][0], y1, spans[index][1], upper.y0 - size.poly_endcap, net)
+    for index in contacted + keepers:
+        net = (lower_gates.get(index) or upper_gates[index])[0]
+        poly_contact(cell, template, x[index] - size.contact // 2, spans[index], net)
+
+    # Join finger groups below the nfet row
+    for first, last, net in ((3, 7, "A"), (13, 17, "h"), (23, 27, "h"), (35, 37, "COUT"), (39, 41, "SUM")):
+        gate_bar(cell, template, spans[first], spans[last], net)
+
+    # Routing levels: met1 over the nfets, li1 and met1 in the channel, met1 over the pfets
+    n3 = template.contact_y - 520
+    n2, n1 = n3 - 400, n3 - 800
+    h1 = template.contact_y + 430
+    _, r7, _, r7_top = track_box(template, 0, 7)
+    _, r8, _, r8_top = track_box(template, 0, 8)
+    _, r9, _, r9_top = track_box(template, 0, 9)
+    p = upper.cuts[0][0] + size.contact // 2
+
+    def riser(index, net, high):
+        cell.add("li1", x[index] - half_li, li_y0, x[index] + half_li, high, net)
+
+    def stub(index, net, low):
+        via_pad(cell, x[index], template.contact_y, net, "y")
+        cell.add("met1", x[index] - half_li - size.m1_mcon, low, x[index] + half_li + size.m1_mcon, template.contact_y, net)
+
+    def run(net, first, last, y):
+        cell.add("met1", x[first] - half_li - size.m1_mcon_end, y - half_li - size.m1_mcon,
+                 x[last] + half_li + size.m1_mcon_end, y + half_li + size.m1_mcon, net)
+
+    def post(index, net, low, high):
+        cell.add("met1", x[index] - 70, low, x[index] + 70, high, net)
+
+    # A: XN0 and XN3 share a bar, then li1 over the xor strips down to XN5
+    column = track_box(template, 4, 0)
+    cell.add("li1", x[7] - half_li, li_y0, max(column[2], x[7] + half_li), r9_top, "A")
+    cell.add("li1", x[7] - half_li, r8, x[20] + half_li, r8_top, "A")
+    cell.add("li1", spans[20][0], lower.strap_of(20)[0], spans[20][1], r8_top, "A")
+
+    # a_n: nfet to pfet on li1, contacted in the break, bridged over to XN2 in poly
+    lower.reach(4, "a_n", lower.strap_of(4)[0], upper.strap_of(4)[1])
+    poly_contact(cell, template, x[5] - size.contact // 2, spans[5], "a_n", reach=spans[4])
+    bridge = li_y1 + size.poly_space
+    cell.add("poly", spans[5][0], y1, spans[5][1], bridge + size.poly_width, "a_n")
+    cell.add("poly", spans[5][0], bridge, spans[9][1], bridge + size.poly_width, "a_n")
+    cell.add("poly", spans[9][0], top[9] + size.poly_endcap, spans[9][1], bridge + size.poly_width, "a_n")
+
+    # B: over the input strip on met1 and down to XN2's source
+    column = track_box(template, 1, 0)
+    b_x = spans[4][0] - size.li_space - half_li
+    cell.add("li1", x[1] - half_li, template.contact_y - half_li, b_x + half_li, h1 + half_li, "B")
+    via_pad(cell, b_x, h1, "B")
+    cell.add("met1", b_x, h1 - half_li - size.m1_mcon, x[10], h1 + half_li + size.m1_mcon, "B")
+    via_pad(cell, x[10], h1, "B")
+    column = track_box(template, 5, 0)
+    cell.add("li1", min(spans[10][0], column[0]), lower.strap_of(10)[0], max(spans[10][1], column[2]), h1 + half_li, "B")
+
+    # b_n: up the left side and along the nfet bottoms on met1
+    via_pad(cell, x[0], n1, "b_n", "y")
+    via_pad(cell, x[0], p, "b_n", "y")
+    cell.add("met1", x[0] - half_li - size.m1_mcon, n1, x[0] + half_li + size.m1_mcon, p, "b_n")
+    via_pad(cell, x[6], n1, "b_n")
+    cell.add("met1", x[0], n1 - half_li - size.m1_mcon, x[6], n1 + half_li + size.m1_mcon, "b_n")
+
+    # h: along the nfet tops, with a li1 path from XP2 to XN6's contact
+    lower.reach(8, "h", lower.strap_of(8)[0], n3 + half_li)
+    via_pad(cell, x[8], n3, "h")
+    run("h", 8, 31, n3)
+    for index in (13, 23, 31):
+        stub(index, "h", n3)
+    cell.add("li1", spans[20][0], r9, spans[20][1], upper.strap_of(20)[1], "h")
+    cell.add("li1", spans[20][0], r9, x[23] + half_li, r9_top, "h")
+    riser(23, "h", r9_top)
+
+    # h_n: XN4 drains on met1, up to a channel track that meets the three h_n contacts
+    lower.reach(16, "h_n", lower.strap_of(16)[0], h1 + half_li)
+    for index in (12, 16):
+        via_pad(cell, x[index], n2, "h_n")
+    run("h_n", 12, 16, n2)
+    via_pad(cell, x[16], h1, "h_n")
+    via_pad(cell, x[16], p, "h_n", "y")
+    post(16, "h_n", h1, p)
+    run("h_n", 16, 29, h1)
+    for index in (19, 21, 29):
+        riser(index, "h_n", h1 + half_li)
+        via_pad(cell, x[index], h1, "h_n")
+
+    # CIN: under XN6's middle COUT contact, whose licons are lifted clear
+    under = track_box(template, 0, 1)[3]
+    lower.contacts(26, "COUT", low=under + size.li_space)
+    for index in (24, 28):
+        lower.reach(index, "CIN", template.rail_li_width // 2 + size.li_space, lower.strap_of(index)[1])
+    cell.add("li1", spans[24][0], template.rail_li_width // 2 + size.li_space, spans[28][1], under, "CIN")
+
+    # COUT: pass drains on met1, up beside the CIN contacts and along the channel
+    for index in (22, 26):
+        via_pad(cell, x[index], n2, "COUT")
+    run("COUT", 22, 26, n2)
+    lower.reach(26, "COUT", lower.strap_of(26)[0], r8_top)
+    cell.add("li1", spans[26][0], r8, x[37] + half_li, r8_top, "COUT")
+    riser(37, "COUT", r8_top)
+    cell.add("li1", spans[32][0], r8, spans[32][1], upper.strap_of(32)[1], "COUT")
+
+    # cout_n: nfet drains on met1, up past its keeper's contact to XP5's drain
+    for index in (32, 36):
+        via_pad(cell, x[index], n2, "cout_n")
+    run("cout_n", 32, 36, n2)
+    via_pad(cell, x[33], template.contact_y, "cout_n", "y")
+    via_pad(cell, x[36], p, "cout_n")
+    post(33, "cout_n", n2, p)
+    run("cout_n", 33, 36, p)
+
+    # SUM: along the nfet bottoms to the far right, up to XP6, and over from its contact
+    via_pad(cell, x[30], n1, "SUM")
+    run("SUM", 30, 44, n1)
+    cell.add("li1", spans[44][0], n1 - half_li, spans[44][1], upper.strap_of(44)[1], "SUM")
+    via_pad(cell, x[44], n1, "SUM")
+    riser(39, "SUM", r7_top)
+    cell.add("li1", x[39] - half_li, r7, spans[44][1], r7_top, "SUM")
+
+    # sum_n: nfet drain on met1, up past its keeper's contact to XP7's drain
+    via_pad(cell, x[40], n3, "sum_n")
+    via_pad(cell, x[43], template.contact_y, "sum_n", "y")
+    via_pad(cell, x[40], p, "sum_n")
+    run("sum_n", 40, 43, n3)
+    run("sum_n", 40, 43, p)
+    post(43, "sum_n", n3, p)
+
+    # Name the inner nets for probes
+    for net, index, y in (("a_n", 4, 2550), ("b_n", 0, 900), ("h", 8, 1200), ("h_n", 16, 1900), ("cout_n", 36, 1200), ("sum_n", 40, 800)):
+        cell.label("li1", net, x[index], y)
+
+    pin(cell, template, "A", 4, 9, "INPUT")
+    pin(cell, template, "B", 1, 5, "INPUT")
+    pin(cell, template, "CIN", 13, 1, "INPUT")
+    pin(cell, template, "COUT", 15, 8, "OUTPUT")
+    pin(cell, template, "SUM", 20, 7, "OUTPUT")
+    power_pins(cell, template)
+    return finish(cell)
+
+
 CELLS = {
     "ul12_tap_1": tap_1,
     "ul12_fill_1": lambda template: fill(template, 1),
@@ -602,6 +870,7 @@ CELLS = {
     "ul12_buf_2": buf_2,
     "ul12_conb_1": conb_1,
     "ul12_diode_1": diode_1,
+    "ul12_muxfa_1": muxfa_1,
 }
 
 
