@@ -605,7 +605,7 @@ MACRO ul12_muxfa_1
         RECT 7.175 0.425 7.345 1.095 ;
         RECT 10.500 3.365 10.670 3.695 ;
         RECT 9.300 1.705 9.470 2.035 ;
-        RECT 10.500 0.465 10.670 3.695 ;
+        RECT 10.500 0.465 10.895 3.695 ;
         RECT 9.300 1.705 9.470 2.635 ;
         RECT 9.300 2.465 10.670 2.635 ;
       LAYER met1 ;
@@ -744,6 +744,8 @@ MACRO ul12_muxfa_1
       RECT 9.455 1.235 10.390 1.465 ;
       RECT 9.455 3.415 10.390 3.645 ;
       RECT 10.175 1.350 10.315 3.530 ;
+      RECT 0.975 2.775 1.265 3.005 ;
+      RECT 0.975 2.745 1.265 3.035 ;
   END
 END ul12_muxfa_1
 

@@ -26,7 +26,7 @@ def expected(cell):
     for label in cell.labels:
         layer = LAYERS[label.layer]
         texts[(label.text, layer.label, label.x, label.y)] += 1
-        if layer.pin:
+        if layer.pin and label.text in cell.ports():
             boxes[(layer.pin, (label.x - PIN_HALF, label.y - PIN_HALF, label.x + PIN_HALF, label.y + PIN_HALF))] += 1
     return boxes, texts
 

@@ -51,10 +51,27 @@ def test_schematic_agrees_with_the_generator(name):
     assert ports, f"cells/{name}.spice has no .subckt {name}"
     print(f"  {name}: {ports[1]}")
     assert ports[1].split() == cell.ports()
-    drawn = sorted((device.model, device.width) for device in cell.devices)
-    written = sorted((model, round(float(width) * 1000)) for model, width in
-                     re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([\d.]+)", text, re.M | re.I))
-    assert drawn == written
+    assert merged(drawn_devices(cell)) == merged(schematic_devices(text))
+
+
+def drawn_devices(cell):
+    return [(device.model, device.gate, frozenset((device.drain, device.source)), device.width) for device in cell.devices]
+
+
+def schematic_devices(text):
+    """Model, gate, drain and source, and width in nm of every device line."""
+    found = []
+    for drain, gate, source, model, width in re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+w=([\d.]+)", text, re.M | re.I):
+        found.append((model, gate, frozenset((drain, source)), round(float(width) * 1000)))
+    return found
+
+
+def merged(devices):
+    """Widths of parallel devices added up, as netgen merges them."""
+    total = {}
+    for model, gate, ends, width in devices:
+        total[(model, gate, ends)] = total.get((model, gate, ends), 0) + width
+    return total
 
 
 def test_diode_abstract():
@@ -137,3 +154,104 @@ def test_diffusion_step_needs_its_gap(short, wide_first):
             cells.gate(cell, spans[index], row.y0, row.y1, net)
         assert rules.check(cell, rules.load()) == []
         assert sorted(device.width for device in cell.devices) == [420, 1100]
+
+
+# ul12_muxfa_1 fingers
+
+MUXFA = "ul12_muxfa_1"
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+w=([\d.]+)", re.M | re.I)
+
+
+def test_muxfa_fingers_add_up_to_the_schematic():
+    text = (ROOT / "cells" / f"{MUXFA}.spice").read_text()
+    written = {name: (model, gate, frozenset((drain, source)), round(float(width) * 1000))
+               for name, drain, gate, source, model, width in DEVICE.findall(text)}
+    assert len(written) == 19 and set(written) == set(cells.WIDTHS[MUXFA])
+    drawn = drawn_devices(cells.build(MUXFA))
+    for name, (model, gate, ends, width) in sorted(written.items()):
+        fingers = [one[3] for one in drawn if one[:3] == (model, gate, ends)]
+        print(f"  {name}: {' + '.join(str(one) for one in fingers)} = {sum(fingers)} nm, schematic {width} nm")
+        assert sum(fingers) == width and len(set(fingers)) == 1
+        assert cells.WIDTHS[MUXFA][name] == (width, len(fingers))
+    assert len(drawn) == sum(count for _, count in cells.WIDTHS[MUXFA].values())
+
+
+@pytest.mark.parametrize("device, entry, refused", [
+    ("XN4", (3660, 3), None),
+    ("XN4", (3675, 3), r"ul12_muxfa_1: a 1225 nm nfet does not fit below 1560 nm"),
+    ("XP3", (1555, 1), r"ul12_muxfa_1: a 1555 nm pfet does not fit above 2190 nm"),
+    ("XN6", (3600, 0), r"ul12_muxfa_1: XN6 of 3.6 um does not split into 0 fingers"),
+    ("XN7", (2410, 3), r"ul12_muxfa_1: XN7 of 2.41 um does not split into 3 fingers"),
+    ("XN7", (2406, 2), r"ul12_muxfa_1: XN7 of 2.406 um does not split into 2 fingers on the 5 nm grid"),
+])
+def test_muxfa_finger_over_its_room_is_refused(monkeypatch, device, entry, refused):
+    monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], device: entry})
+    print(f"  {device} = {entry}")
+    if refused:
+        with pytest.raises(cells.CellError, match=refused) as error:
+            cells.build(MUXFA)
+        print(f"  refused: {error.value}")
+    else:
+        cell = cells.build(MUXFA)
+        assert rules.check(cell, rules.load()) == []
+
+
+@pytest.mark.parametrize("first, second", [(840, 1200), (1200, 840)])
+def test_muxfa_steps_toward_the_narrower_gate(monkeypatch, first, second):
+    monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], "XN8": (first, 1), "XN9": (second, 1)})
+    cell = cells.build(MUXFA)
+    print(f"  XN8 {first} nm, XN9 {second} nm: {len(cell.rects)} rects")
+    assert rules.check(cell, rules.load()) == []
+    template = Template()
+    access.check(cell, template, rules.load())
+
+
+def test_lifted_contacts_keep_clear_of_a_floor():
+    template = Template()
+    cell = cells.frame(template, "lift_case", 3)
+    spans = cells.slots(cells.sizes().first_contact, 3, template.gate_length)
+    row = cells.Row(cell, template, "n", spans, 1200)
+    row.draw(0, 2, ["VGND", None, "Y"], {1: "A"}, bare=(2,))
+    row.contacts(2, "Y", low=595)
+    print(f"  strap {row.strap_of(2)}, licons at {row.cuts[2]}")
+    assert row.strap_of(2)[0] >= 595 and len(row.cuts[2]) == 2
+    with pytest.raises(cells.CellError, match=r"lift_case: slot 2 has no room for a licon above 1.4 um"):
+        row.contacts(2, "Y", low=1400)
+
+
+@pytest.mark.parametrize("low, high", [(200, 1500), (900, 1000)])
+def test_reach_only_stretches_a_strap(low, high):
+    template = Template()
+    cell = cells.frame(template, "reach_case", 3)
+    spans = cells.slots(cells.sizes().first_contact, 3, template.gate_length)
+    row = cells.Row(cell, template, "n", spans, 1200)
+    row.draw(0, 2, ["VGND", None, "Y"], {1: "A"})
+    strap = row.strap_of(2)
+    row.reach(2, "Y", low, high)
+    added = cell.on("li1")[-1]
+    print(f"  strap {strap}, asked {low}..{high}, drawn {added.y0}..{added.y1}")
+    assert (added.y0, added.y1) == (min(low, strap[0]), max(high, strap[1]))
+
+
+def test_gate_bar_needs_room_below_the_row():
+    from types import SimpleNamespace
+    cell = cells.frame(Template(), "bar_case", 2)
+    cells.gate_bar(cell, Template(), (100, 250), (500, 650), "A")
+    bar = cell.on("poly")[-1]
+    print(f"  bar at y {bar.y0}..{bar.y1}")
+    assert (bar.y0, bar.y1) == (105, 265)
+    with pytest.raises(cells.CellError, match=r"bar_case: a poly bar below the nfet row has 0.12 um, less than poly.1a"):
+        cells.gate_bar(cell, SimpleNamespace(nfet_bottom=300), (100, 250), (500, 650), "A")
+
+
+@pytest.mark.parametrize("x, column", [(500, 1), (1380, 2), (1400, 3)])
+def test_pin_goes_to_the_nearest_covered_crossing(x, column):
+    template = Template()
+    cell = cells.frame(template, "pin_case", 5)
+    cell.add("li1", 600, 400, 1700, 1300, "A")
+    cells.pin_near(cell, template, "A", x, 2, "INPUT")
+    label = cell.labels[-1]
+    print(f"  asked x = {x} nm, pin at ({label.x}, {label.y})")
+    assert (label.x, label.y) == (template.track_x(column), template.track_y(2))
+    with pytest.raises(cells.CellError, match=r"pin_case: the li1 of A covers no crossing of track 5 at y = 1.87 um"):
+        cells.pin_near(cell, template, "A", x, 5, "INPUT")

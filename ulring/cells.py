@@ -440,6 +440,20 @@ def pin(cell, template, name, column, track, direction):
     cell.pin(name, direction)
 
 
+def pin_near(cell, template, name, x, track, direction):
+    """Label a signal pin on the track at the column nearest x whose crossing the pin's li1 covers."""
+    column = 0
+    found = []
+    while template.track_x(column) < cell.width:
+        box = track_box(template, column, track)
+        if any(rect.x0 <= box[0] and rect.y0 <= box[1] and rect.x1 >= box[2] and rect.y1 >= box[3] for rect in cell.of_net(name, "li1")):
+            found.append(column)
+        column += 1
+    if not found:
+        raise CellError(f"{cell.name}: the li1 of {name} covers no crossing of track {track} at y = {template.track_y(track) / 1000:g} um")
+    pin(cell, template, name, min(found, key=lambda column: (abs(template.track_x(column) - x), column)), track, direction)
+
+
 def via(cell, x0, y0, net):
     size = sizes()
     cell.add("mcon", x0, y0, x0 + size.via, y0 + size.via, net)
@@ -490,7 +504,7 @@ def finger_widths(name):
     """Width of one finger of every device in a WIDTHS entry of totals and finger counts."""
     found = {}
     for device, (total, count) in WIDTHS[name].items():
-        width = total // count
+        width = total // count if count > 0 else 0
         if count < 1 or width * count != total or width % GRID:
             raise CellError(f"{name}: {device} of {total / 1000:g} um does not split into {count} fingers on the {GRID} nm grid")
         found[device] = width
@@ -835,7 +849,11 @@ def muxfa_1(template):
     # SUM: along the nfet bottoms to the far right, up to XP6, and over from its contact
     via_pad(cell, x[30], n1, "SUM")
     run("SUM", 30, 44, n1)
-    cell.add("li1", spans[44][0], n1 - half_li, spans[44][1], upper.strap_of(44)[1], "SUM")
+    column = (x[44] - template.x_offset + template.x_pitch - 1) // template.x_pitch
+    if track_box(template, column, 0)[2] > cell.width - size.li_edge:
+        column -= 1
+    column = track_box(template, column, 0)
+    cell.add("li1", min(spans[44][0], column[0]), n1 - half_li, max(spans[44][1], column[2]), upper.strap_of(44)[1], "SUM")
     via_pad(cell, x[44], n1, "SUM")
     riser(39, "SUM", r7_top)
     cell.add("li1", x[39] - half_li, r7, spans[44][1], r7_top, "SUM")
@@ -848,15 +866,19 @@ def muxfa_1(template):
     run("sum_n", 40, 43, p)
     post(43, "sum_n", n3, p)
 
-    # Name the inner nets for probes
-    for net, index, y in (("a_n", 4, 2550), ("b_n", 0, 900), ("h", 8, 1200), ("h_n", 16, 1900), ("cout_n", 36, 1200), ("sum_n", 40, 800)):
-        cell.label("li1", net, x[index], y)
+    # Name the inner nets on met1 for probes, a_n on a pad of its own
+    via_pad(cell, x[4], r8 + half_li, "a_n")
+    cell.add("met1", x[4] - half_li - size.m1_mcon_end, r8 + half_li - half_li - size.m1_mcon_end,
+             x[4] + half_li + size.m1_mcon_end, r8 + half_li + half_li + size.m1_mcon_end, "a_n")
+    for net, index, y in (("a_n", 4, r8 + half_li), ("b_n", 0, template.contact_y), ("h", 11, n3), ("h_n", 25, h1),
+                          ("cout_n", 33, r8 + half_li), ("sum_n", 43, r8 + half_li)):
+        cell.label("met1", net, x[index], y)
 
-    pin(cell, template, "A", 4, 9, "INPUT")
-    pin(cell, template, "B", 1, 5, "INPUT")
-    pin(cell, template, "CIN", 13, 1, "INPUT")
-    pin(cell, template, "COUT", 15, 8, "OUTPUT")
-    pin(cell, template, "SUM", 20, 7, "OUTPUT")
+    pin_near(cell, template, "A", x[7], 9, "INPUT")
+    pin_near(cell, template, "B", x[1], 5, "INPUT")
+    pin_near(cell, template, "CIN", x[26], 1, "INPUT")
+    pin_near(cell, template, "COUT", x[33], 8, "OUTPUT")
+    pin_near(cell, template, "SUM", x[41], 7, "OUTPUT")
     power_pins(cell, template)
     return finish(cell)
 

@@ -88,12 +88,13 @@ def structure(cell, table):
     for rect in cell.rects:
         parts.append(boundary(lookup(table, cell, rect.layer, "gds"), rect.x0, rect.y0, rect.x1, rect.y1))
 
-    # Write labels and their pin squares
+    # Write labels, with pin squares on ports alone as Magic writes them
     half = PIN_SIZE // 2
+    ports = set(cell.ports())
     for label in cell.labels:
         parts.append(text(lookup(table, cell, label.layer, "label"), label.text, label.x, label.y))
         pin = table[label.layer].pin
-        if pin is not None:
+        if pin is not None and label.text in ports:
             parts.append(boundary(pin, label.x - half, label.y - half, label.x + half, label.y + half))
 
     parts.append(record(ENDSTR))
