@@ -42,15 +42,18 @@ specification's locked part and is never edited here.
 
 ## Cells
 
-| cell | function | pins | sites |
-|---|---|---|---|
-| ul12_inv_1 | Y = !A | A, Y | 3 |
-| ul12_buf_2 | X = A, double output drive | A, X | 5 |
-| ul12_nand2_1 | Y = !(A & B) | A, B, Y | 3 |
-| ul12_conb_1 | HI = 1, LO = 0 | HI, LO | 3 |
-| ul12_diode_1 | antenna diode | DIODE | 2 |
-| ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | | 1 |
-| ul12_fill_1, ul12_fill_2 | filler | | 1, 2 |
+| cell | function | pins | sites | area (um2) |
+|---|---|---|---|---|
+| ul12_inv_1 | Y = !A | A, Y | 3 | 5.63 |
+| ul12_buf_2 | X = A, double output drive | A, X | 5 | 9.38 |
+| ul12_nand2_1 | Y = !(A & B) | A, B, Y | 3 | 5.63 |
+| ul12_conb_1 | HI = 1, LO = 0 | HI, LO | 3 | 5.63 |
+| ul12_diode_1 | antenna diode | DIODE | 2 | 3.75 |
+| ul12_muxfa_1 | full adder of three multiplexers, SUM = A ^ B ^ CIN, COUT = majority of A, B, CIN | A, B, CIN, COUT, SUM | 24 | 45.04 |
+| ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | | 1 | 1.88 |
+| ul12_fill_1, ul12_fill_2 | filler | | 1, 2 | 1.88, 3.75 |
+
+The areas are the `area_um2` figures of the lvs check.
 
 Every cell also has VPWR, VGND, VPB and VNB, in that order after its signal
 pins. Signal pins are on li1 at crossings of the 0.46 um by 0.34 um track
