@@ -26,10 +26,10 @@ xor inverter            h_n, h, VGND, h, h_n, h, VGND (XN4)             XP3 on t
 carry and sum pass      A, h_n (XN5), COUT, h, CIN, h, COUT, h, CIN     none
                         (XN6), h_n (XN8), SUM, h (XN9), cout_n
 carry and sum           VGND, COUT, cout_n, COUT, VGND (XN7), SUM,      keeper XP4 over the
-inverters               sum_n, SUM, VGND (XN10)                         gap before, XP5 and
-                                                                        XP7 on the first
-                                                                        finger of each, keeper
-                                                                        XP6 past the end
+inverters               sum_n, SUM, VGND (XN10)                         gap before, XP5 on
+                                                                        XN7's first finger,
+                                                                        XP7 on XN10's second,
+                                                                        keeper XP6 past the end
 ======================  ==============================================  ======================
 
 Each keeper shares VPWR with its inverter's pfet. The fingers of XN4, XN6,
