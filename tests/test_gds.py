@@ -121,3 +121,17 @@ def test_garbled(layer, label, message, tmp_path):
         gds.write(cell, tmp_path / "garbled.gds", LAYERS)
     print(f"\nrefused: {error.value}")
     assert not (tmp_path / "garbled.gds").exists()
+
+
+def test_inner_label_has_no_pin_square(tmp_path):
+    cell = Cell("inner", 460, 4080)
+    cell.add("li1", 0, 0, 400, 400, "Y")
+    cell.add("li1", 0, 1000, 400, 1400, "n1")
+    cell.label("li1", "Y", 200, 200)
+    cell.label("li1", "n1", 200, 1200)
+    cell.pin("Y", "OUTPUT")
+    boxes, texts = read_klayout(gds.write(cell, tmp_path / "inner.gds", LAYERS), "inner")
+    squares = sorted(box for (pair, box) in boxes if pair == LAYERS["li1"].pin)
+    print(f"\ntexts {sorted(texts)}, pin squares {squares}")
+    assert squares == [(200 - PIN_HALF, 200 - PIN_HALF, 200 + PIN_HALF, 200 + PIN_HALF)]
+    assert {text for text, *_ in texts} == {"Y", "n1"}
