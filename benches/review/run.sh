@@ -14,7 +14,7 @@ echo "options: $options"
 
 # run each deck in its own folder, bounded
 : > "$results"
-for deck in "$here"/s[1-5]_*.sp; do
+for deck in "$here"/s[1-6]_*.sp; do
     name=$(basename "$deck" .sp)
     folder=$run_root/$name
     mkdir -p "$folder"
