@@ -141,3 +141,41 @@ def test_outside_signoff_fails(tmp_path):
     run = subprocess.run([sys.executable, str(MARGIN_PY)], env=env, capture_output=True, text=True)
     assert run.returncode == 1
     assert "not set" in run.stderr
+
+
+@pytest.mark.parametrize("a, b, carry_in", [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)])
+def test_logic_is_a_full_adder(a, b, carry_in):
+    print(f"restore: held levels for A={a} B={b} CIN={carry_in}")
+    levels = margin.logic(a, b, carry_in)
+    assert levels["cout"] == (a + b + carry_in) // 2
+    assert levels["sum"] == (a + b + carry_in) % 2
+    assert levels["h"] == a ^ b
+    assert all(levels[f"{node}_n"] == 1 - levels[node] for node in ("h", "cout", "sum"))
+
+
+def test_instance_holds_all_but_the_free_nodes():
+    print("restore: a carry copy holds H and H_N and leaves COUT and SUM free")
+    line = margin.instance("stage", "carry", 0, 1, 1, margin.FREE["carry"])
+    assert line == "Xstage VGND VPWR VPWR stage_cout stage_sum VPWR VGND VPWR VGND VPWR VGND stage_cout_n stage_sum_n open_carry"
+
+
+def test_switch_circuit_sweeps_the_node():
+    print("restore: the sweep drives the xor node and reads its inverse")
+    text = margin.switch_circuit("xor")
+    assert "Xsweep VGND VPWR VGND VGND VPWR VPWR VGND VPWR VGND input output VPWR VGND open_xor" in text
+
+
+def test_wrong_port_order_fails(tmp_path):
+    print("restore: a cell whose ports are in another order is refused")
+    swapped = SCHEMATIC.replace("A B CIN COUT SUM", "A B CIN SUM COUT", 1)
+    run = run_main(tmp_path, swapped, "#!/bin/sh\nexit 0\n")
+    assert run.returncode == 1
+    assert "expected A B CIN COUT SUM" in run.stderr
+
+
+def test_transient_operating_point_fails(tmp_path):
+    print("restore: figures from a pseudo-transient operating point are refused")
+    script = "#!/bin/sh\necho 'level_carry = 0.3'\necho 'Note: Transient op started' >&2\n"
+    run = run_main(tmp_path, SCHEMATIC, script)
+    assert run.returncode == 1
+    assert "transient one" in run.stderr

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELL = "ul12_muxfa_1"
 POWER, GROUND = "VPWR", "VGND"
+PORTS = ["A", "B", "CIN", "COUT", "SUM", "VPWR", "VGND", "VPB", "VNB"]
 TIMEOUT = 600
 
 spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
@@ -129,52 +130,87 @@ def opened(ports, body, node, inverted, extra, name):
 
 
 def cells(ports, body, role):
+    """One copy of the cell for each multiplexer, with its keeper off and the inner restored nodes as ports."""
     found = restorers(read_devices(body))
     xor = role["xor"]
-    return "\n".join([
-        opened(ports, body, "COUT", found["COUT"], [found["COUT"]], "open_carry"),
-        opened(ports, body, xor, found[xor], [xor, found[xor]], "open_xor"),
-        opened(ports, body, "SUM", found["SUM"], [found["SUM"]], "open_sum"),
-    ])
+    extra = [xor, found[xor], found["COUT"], found["SUM"]]
+    return "\n".join(opened(ports, body, role[name], found[role[name]], extra, f"open_{name}") for name in ROLES)
+
+
+ROLES = ("carry", "xor", "sum")
+# net of each restored node and of its inverse, in the port order of the opened copies
+NODES = {"carry": ("cout", "cout_n"), "xor": ("h", "h_n"), "sum": ("sum", "sum_n")}
+# Nodes left to the cell: the measured one and any that follow it through a pass device that is on.
+# SUM follows COUT_N when H is high, so holding it would short the carry inverter's output.
+FREE = {"carry": ("cout", "cout_n", "sum", "sum_n"), "xor": ("h", "h_n"), "sum": ("sum", "sum_n")}
+
+
+def logic(a, b, carry_in):
+    """Levels of the restored nodes for inputs a, b and carry_in."""
+    h = a ^ b
+    cout = carry_in if h else a
+    total = (1 - cout) if h else carry_in
+    return {"h": h, "h_n": 1 - h, "cout": cout, "cout_n": 1 - cout, "sum": total, "sum_n": 1 - total}
+
+
+def rail(level):
+    return "VPWR" if level else "VGND"
+
+
+def instance(name, role, a, b, carry_in, free):
+    """A copy with inputs a, b and carry_in (0, 1 or a net), whose restored nodes are held at their
+    logic levels except those in free, which get nets of their own named after the instance."""
+    levels = logic(a if isinstance(a, int) else 1, b if isinstance(b, int) else 1, carry_in if isinstance(carry_in, int) else 1)
+    nets = {node: f"{name}_{node}" if node in free else rail(level) for node, level in levels.items()}
+    inputs = [value if isinstance(value, str) else rail(value) for value in (a, b, carry_in)]
+    return (f"X{name} {' '.join(inputs)} {nets['cout']} {nets['sum']} {SUPPLY} "
+            f"{nets['h']} {nets['h_n']} {nets['cout_n']} {nets['sum_n']} open_{role}")
 
 
 SUPPLY = "VPWR VGND VPWR VGND"
-
-LEVEL_CIRCUIT = f"""
-* loaded cascade: CIN high into four stages with A low and B high, every carry keeper off
-Xc1 VGND VPWR VPWR c1 s1 {SUPPLY} cn1 open_carry
-Xc2 VGND VPWR c1 c2 s2 {SUPPLY} cn2 open_carry
-Xc3 VGND VPWR c2 c3 s3 {SUPPLY} cn3 open_carry
-Xc4 VGND VPWR c3 c4 s4 {SUPPLY} cn4 open_carry
-
-* xor node high through either pass device
-Xx0 VGND VPWR VGND xc0 xs0 {SUPPLY} h0 hn0 open_xor
-Xx1 VPWR VGND VGND xc1 xs1 {SUPPLY} h1 hn1 open_xor
-
-* sum high with the other pass device's data low
-Xs0 VGND VPWR VGND sc0 sum0 {SUPPLY} sn0 open_sum
-Xs1 VPWR VGND VGND sc1 sum1 {SUPPLY} sn1 open_sum
-Xs2 VPWR VPWR VPWR sc2 sum2 {SUPPLY} sn2 open_sum
-
-.control
-set num_threads=1
-op
-let level_carry = v(c1)
-let level_xor_a0 = v(h0)
-let level_xor_a1 = v(h1)
-let level_sum_a0 = v(sum0)
-let level_sum_a1 = v(sum1)
-let level_sum_h0 = v(sum2)
-print level_carry level_xor_a0 level_xor_a1 level_sum_a0 level_sum_a1 level_sum_h0
-.endc
-"""
-
-# Each restoring inverter alone with its input swept, so that no bistable copy is solved again at every point
-SWITCH_CIRCUITS = {
-    "carry": f"Xsweep VGND VPWR VGND input s {SUPPLY} output open_carry",
-    "xor": f"Xsweep VGND VPWR VGND c s {SUPPLY} input output open_xor",
-    "sum": f"Xsweep VGND VPWR VGND c input {SUPPLY} output open_sum",
+# inputs (A, B, CIN) that pass a high level to each node with the other pass device's data low
+CASES = {
+    "carry": {"carry": (0, 1, 1)},
+    "xor": {"xor_a0": (0, 1, 0), "xor_a1": (1, 0, 0)},
+    "sum": {"sum_a0": (0, 1, 0), "sum_a1": (1, 0, 0), "sum_h0": (1, 1, 1)},
 }
+LEVELS = {role: [f"level_{case}" for case in cases] for role, cases in CASES.items()}
+
+
+def level_circuit():
+    lines = ["* loaded cascade: CIN high into four stages with A low and B high, every carry keeper off"]
+    carry_in = 1
+    for stage in range(1, 5):
+        lines.append(instance(f"cascade{stage}", "carry", 0, 1, carry_in, FREE["carry"]))
+        carry_in = f"cascade{stage}_cout"
+    lines += ["", "* xor and sum nodes high through either pass device"]
+    for role in ("xor", "sum"):
+        node, inverse = NODES[role]
+        for case, (a, b, carry_in) in CASES[role].items():
+            lines.append(instance(case, role, a, b, carry_in, FREE[role]))
+    probes = {"level_carry": "cascade1_cout"}
+    probes.update({f"level_{case}": f"{case}_{NODES[role][0]}" for role in ("xor", "sum") for case in CASES[role]})
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"let {name} = v({net})" for name, net in probes.items()]
+    lines += [f"print {' '.join(probes)}", ".endc"]
+    return "\n".join(lines)
+
+
+def switch_circuit(role):
+    """The restoring inverter of one multiplexer with its input swept."""
+    node, inverse = NODES[role]
+    a, b, carry_in = next(iter(CASES[role].values()))
+    line = instance("sweep", role, a, b, carry_in, FREE[role]).replace("sweep_" + node + " ", "input ", 1)
+    line = line.replace("sweep_" + inverse + " ", "output ", 1)
+    return "\n".join([
+        "Vinput input 0 0",
+        line,
+        ".control",
+        "set num_threads=1",
+        "dc Vinput 0 $&vdd 0.1m",
+        f"meas dc switch_{role} when v(output)=v(input)",
+        ".endc",
+    ])
 
 
 def deck(header, subcircuits, circuit, title):
@@ -191,25 +227,6 @@ def deck(header, subcircuits, circuit, title):
     ])
 
 
-def switch_circuit(role):
-    return "\n".join([
-        "Vinput input 0 0",
-        SWITCH_CIRCUITS[role],
-        ".control",
-        "set num_threads=1",
-        "dc Vinput 0 $&vdd 0.1m",
-        f"meas dc switch_{role} when v(output)=v(input)",
-        ".endc",
-    ])
-
-
-LEVELS = {
-    "carry": ["level_carry"],
-    "xor": ["level_xor_a0", "level_xor_a1"],
-    "sum": ["level_sum_a0", "level_sum_a1", "level_sum_h0"],
-}
-
-
 def margins(results):
     """Least delivered level less the switching point, in mV, for each multiplexer."""
     return {role: 1000 * (min(results[name] for name in names) - results[f"switch_{role}"]) for role, names in LEVELS.items()}
@@ -221,12 +238,14 @@ def main():
     except KeyError as error:
         raise MarginError(f"{error.args[0]} is not set; run this through signoff") from None
     ports, body = read_subckt(netlist.read_text(), CELL)
+    if ports != PORTS:
+        raise MarginError(f"{CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
     role = roles(restorers(read_devices(body)), ports)
 
     # Run each deck in the bench's own folder
     subcircuits = cells(ports, body, role)
     names = [name for names in LEVELS.values() for name in names] + [f"switch_{role}" for role in LEVELS]
-    decks = {"levels": deck(header, subcircuits, LEVEL_CIRCUIT, "delivered levels")}
+    decks = {"levels": deck(header, subcircuits, level_circuit(), "delivered levels")}
     for role in LEVELS:
         decks[f"switch_{role}"] = deck(header, subcircuits, switch_circuit(role), f"{role} switching point")
     output = ""
@@ -238,6 +257,11 @@ def main():
         (folder / f"{name}.out").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise MarginError(f"ngspice failed on {path.name} ({run.returncode}); see {folder / (name + '.out')}")
+
+        # A pseudo-transient operating point ends long before nodes with femtoampere currents settle
+        if "Transient op started" in run.stdout + run.stderr:
+            raise MarginError(f"{path.name}: Newton found no operating point and ngspice fell back to a transient one; "
+                              f"see {folder / (name + '.out')}")
         output += run.stdout
     results = sizing.parse_results(output, names)
 
