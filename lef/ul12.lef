@@ -529,21 +529,28 @@ MACRO ul12_muxfa_1
   CLASS CORE ;
   FOREIGN ul12_muxfa_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.040 BY 4.080 ;
+  SIZE 11.500 BY 4.080 ;
   SYMMETRY X Y ;
   SITE ul12site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.354000 ;
-    ANTENNADIFFAREA 0.163800 ;
+    ANTENNADIFFAREA 0.654000 ;
     PORT
       LAYER li1 ;
-        RECT 4.780 0.385 4.950 0.715 ;
+        RECT 6.160 0.435 6.330 1.445 ;
+        RECT 7.020 0.435 7.190 1.445 ;
         RECT 1.770 1.705 1.940 2.035 ;
+        RECT 6.160 0.255 6.330 1.445 ;
+        RECT 7.020 0.255 7.190 1.445 ;
+        RECT 6.160 0.255 7.190 0.595 ;
         RECT 1.770 1.705 2.155 3.315 ;
-        RECT 1.770 2.805 4.950 2.975 ;
-        RECT 4.780 0.385 4.950 2.975 ;
+        RECT 6.160 0.435 6.330 3.315 ;
+      LAYER met1 ;
+        RECT 1.710 3.115 6.390 3.345 ;
+        RECT 1.925 3.115 2.215 3.345 ;
+        RECT 6.100 3.115 6.390 3.345 ;
     END
   END A
   PIN B
@@ -566,34 +573,48 @@ MACRO ul12_muxfa_1
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.717000 ;
+    ANTENNADIFFAREA 0.894600 ;
     PORT
       LAYER li1 ;
-        RECT 5.825 0.435 5.995 1.445 ;
-        RECT 6.685 0.435 6.855 1.445 ;
-        RECT 5.825 0.255 5.995 1.445 ;
-        RECT 6.685 0.255 6.855 1.445 ;
-        RECT 5.825 0.255 6.855 0.595 ;
+        RECT 4.440 0.435 4.610 1.445 ;
+        RECT 5.300 0.435 5.470 1.445 ;
+        RECT 7.590 0.425 7.760 1.095 ;
+        RECT 4.440 0.255 4.610 1.445 ;
+        RECT 5.300 0.255 5.470 1.445 ;
+        RECT 4.010 0.255 5.470 0.595 ;
+      LAYER met1 ;
+        RECT 5.145 0.395 5.435 0.625 ;
+        RECT 7.530 0.395 7.820 0.625 ;
+        RECT 5.145 0.395 7.820 0.625 ;
     END
   END CIN
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.834600 ;
+    ANTENNADIFFAREA 1.458300 ;
     PORT
       LAYER li1 ;
-        RECT 5.395 0.435 5.565 1.445 ;
-        RECT 7.655 3.365 7.825 3.695 ;
-        RECT 8.820 1.705 8.990 2.035 ;
-        RECT 6.255 0.855 6.425 1.525 ;
-        RECT 6.255 0.855 6.425 2.975 ;
-        RECT 6.255 2.805 8.990 2.975 ;
-        RECT 8.820 1.705 8.990 2.975 ;
-        RECT 7.655 2.805 7.825 3.695 ;
+        RECT 5.730 0.435 5.900 1.445 ;
+        RECT 8.070 3.365 8.240 3.695 ;
+        RECT 8.775 1.705 8.945 2.035 ;
+        RECT 7.325 1.705 7.495 2.035 ;
+        RECT 4.010 0.855 4.180 1.525 ;
+        RECT 4.870 0.855 5.040 1.525 ;
+        RECT 6.590 0.855 6.760 1.525 ;
+        RECT 5.730 0.435 5.900 2.755 ;
+        RECT 7.325 1.705 7.495 2.975 ;
+        RECT 7.335 2.805 8.935 2.975 ;
+        RECT 8.070 2.805 8.240 3.695 ;
+        RECT 8.775 1.705 8.945 2.975 ;
       LAYER met1 ;
-        RECT 5.335 0.835 5.625 1.065 ;
-        RECT 6.195 0.835 6.485 1.065 ;
-        RECT 5.335 0.835 6.485 1.065 ;
+        RECT 3.950 0.835 6.820 1.065 ;
+        RECT 3.950 0.835 4.240 1.065 ;
+        RECT 4.810 0.835 5.100 1.065 ;
+        RECT 5.670 0.835 5.960 1.065 ;
+        RECT 6.530 0.835 6.820 1.065 ;
+        RECT 5.670 2.555 7.555 2.785 ;
+        RECT 5.670 2.555 5.960 2.785 ;
+        RECT 7.265 2.555 7.555 2.785 ;
     END
   END COUT
   PIN SUM
@@ -602,16 +623,16 @@ MACRO ul12_muxfa_1
     ANTENNADIFFAREA 0.441000 ;
     PORT
       LAYER li1 ;
-        RECT 7.175 0.425 7.345 1.095 ;
-        RECT 10.500 3.365 10.670 3.695 ;
-        RECT 9.300 1.705 9.470 2.035 ;
-        RECT 10.500 0.465 10.895 3.695 ;
-        RECT 9.300 1.705 9.470 2.635 ;
-        RECT 9.300 2.465 10.670 2.635 ;
+        RECT 8.070 0.425 8.240 1.095 ;
+        RECT 10.885 3.365 11.055 3.695 ;
+        RECT 10.065 1.705 10.235 2.035 ;
+        RECT 10.885 0.465 11.355 3.695 ;
+        RECT 10.065 1.705 10.235 2.635 ;
+        RECT 10.065 2.465 11.055 2.635 ;
       LAYER met1 ;
-        RECT 7.115 0.435 7.405 0.665 ;
-        RECT 7.115 0.435 10.730 0.665 ;
-        RECT 10.440 0.435 10.730 0.665 ;
+        RECT 8.010 0.435 11.115 0.665 ;
+        RECT 8.010 0.435 8.300 0.665 ;
+        RECT 10.825 0.435 11.115 0.665 ;
     END
   END SUM
   PIN VPWR
@@ -620,17 +641,17 @@ MACRO ul12_muxfa_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 11.040 4.165 ;
+        RECT 0.000 3.995 11.500 4.165 ;
         RECT 0.605 3.365 0.775 3.695 ;
-        RECT 4.225 3.365 4.395 3.695 ;
-        RECT 8.175 3.365 8.345 3.695 ;
-        RECT 9.945 3.365 10.115 3.695 ;
+        RECT 3.490 3.365 3.660 3.695 ;
+        RECT 7.590 3.365 7.760 3.695 ;
+        RECT 10.330 3.365 10.500 3.695 ;
         RECT 0.605 3.365 0.775 4.080 ;
-        RECT 4.225 3.365 4.395 4.080 ;
-        RECT 8.175 3.365 8.345 4.080 ;
-        RECT 9.945 3.365 10.115 4.080 ;
+        RECT 3.490 3.365 3.660 4.080 ;
+        RECT 7.590 3.365 7.760 4.080 ;
+        RECT 10.330 3.365 10.500 4.080 ;
       LAYER met1 ;
-        RECT 0.000 3.840 11.040 4.320 ;
+        RECT 0.000 3.840 11.500 4.320 ;
     END
   END VPWR
   PIN VGND
@@ -639,21 +660,17 @@ MACRO ul12_muxfa_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 11.040 0.085 ;
+        RECT 0.000 -0.085 11.500 0.085 ;
         RECT 0.605 0.385 0.775 1.395 ;
-        RECT 3.365 0.435 3.535 1.445 ;
-        RECT 4.225 0.435 4.395 1.445 ;
-        RECT 8.175 0.435 8.345 1.445 ;
-        RECT 9.035 0.435 9.205 1.445 ;
-        RECT 9.945 0.435 10.115 1.445 ;
+        RECT 3.490 0.435 3.660 1.445 ;
+        RECT 8.990 0.435 9.160 1.445 ;
+        RECT 9.850 0.435 10.020 1.445 ;
         RECT 0.605 0.000 0.775 1.395 ;
-        RECT 3.365 0.000 3.535 1.445 ;
-        RECT 4.225 0.000 4.395 1.445 ;
-        RECT 8.175 0.000 8.345 1.445 ;
-        RECT 9.035 0.000 9.205 1.445 ;
-        RECT 9.945 0.000 10.115 1.445 ;
+        RECT 3.490 0.000 3.660 1.445 ;
+        RECT 8.990 0.000 9.160 1.445 ;
+        RECT 9.850 0.000 10.020 1.445 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 11.040 0.240 ;
+        RECT 0.000 -0.240 11.500 0.240 ;
     END
   END VGND
   PIN VPB
@@ -661,7 +678,7 @@ MACRO ul12_muxfa_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.900 11.230 4.270 ;
+        RECT -0.190 1.900 11.690 4.270 ;
     END
   END VPB
   PIN VNB
@@ -669,7 +686,7 @@ MACRO ul12_muxfa_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.040 1.900 ;
+        RECT 0.000 0.000 11.500 1.900 ;
     END
   END VNB
   OBS
@@ -679,34 +696,32 @@ MACRO ul12_muxfa_1
       RECT 1.555 0.425 1.725 1.095 ;
       RECT 1.985 0.425 2.155 1.095 ;
       RECT 2.935 0.435 3.105 1.445 ;
-      RECT 3.795 0.435 3.965 1.445 ;
-      RECT 7.655 0.425 7.825 1.095 ;
-      RECT 8.605 0.435 8.775 1.445 ;
-      RECT 9.515 0.435 9.685 1.445 ;
+      RECT 8.560 0.435 8.730 1.445 ;
+      RECT 9.420 0.435 9.590 1.445 ;
+      RECT 10.330 0.435 10.500 1.445 ;
       RECT 0.175 3.365 0.345 3.695 ;
       RECT 1.035 3.365 1.205 3.695 ;
-      RECT 3.795 3.365 3.965 3.695 ;
-      RECT 4.780 3.365 4.950 3.695 ;
-      RECT 8.605 3.365 8.775 3.695 ;
-      RECT 9.515 3.365 9.685 3.695 ;
-      RECT 3.150 1.705 3.320 2.035 ;
-      RECT 5.120 1.705 5.290 2.035 ;
-      RECT 5.610 1.705 5.780 2.035 ;
-      RECT 6.960 1.705 7.130 2.035 ;
-      RECT 7.440 1.705 7.610 2.035 ;
-      RECT 4.440 1.705 4.610 2.035 ;
-      RECT 7.960 1.705 8.130 2.035 ;
-      RECT 10.160 1.705 10.330 2.035 ;
+      RECT 2.935 3.365 3.105 3.695 ;
+      RECT 4.010 3.365 4.180 3.695 ;
+      RECT 7.020 3.365 7.190 3.695 ;
+      RECT 9.850 3.365 10.020 3.695 ;
+      RECT 3.275 1.705 3.445 2.035 ;
+      RECT 4.655 1.705 4.825 2.035 ;
+      RECT 6.805 1.705 6.975 2.035 ;
+      RECT 8.285 1.705 8.455 2.035 ;
+      RECT 3.795 1.705 3.965 2.035 ;
+      RECT 7.805 1.705 7.975 2.035 ;
+      RECT 10.545 1.705 10.715 2.035 ;
       RECT 1.035 0.385 1.205 3.695 ;
       RECT 1.035 1.705 1.420 2.035 ;
       RECT 1.985 0.425 2.155 1.435 ;
-      RECT 4.780 3.145 4.950 3.695 ;
-      RECT 4.780 3.145 5.780 3.315 ;
-      RECT 5.610 1.705 5.780 3.315 ;
-      RECT 3.795 0.435 3.965 2.385 ;
-      RECT 4.440 1.705 4.610 2.385 ;
-      RECT 5.120 1.705 5.290 2.385 ;
-      RECT 6.960 1.705 7.130 2.385 ;
+      RECT 4.655 1.705 4.825 2.975 ;
+      RECT 4.010 2.805 4.825 2.975 ;
+      RECT 4.010 2.805 4.180 3.695 ;
+      RECT 2.935 0.435 3.105 3.695 ;
+      RECT 3.795 1.705 3.965 2.385 ;
+      RECT 6.805 1.705 6.975 2.385 ;
+      RECT 7.805 1.705 7.975 2.385 ;
     LAYER met1 ;
       RECT 0.145 0.405 0.375 0.695 ;
       RECT 0.145 3.385 0.375 3.675 ;
@@ -714,36 +729,31 @@ MACRO ul12_muxfa_1
       RECT 1.495 0.435 1.785 0.665 ;
       RECT 0.260 0.435 1.640 0.665 ;
       RECT 1.925 1.235 2.215 1.465 ;
-      RECT 1.925 1.235 7.670 1.465 ;
-      RECT 3.120 1.725 3.350 2.015 ;
-      RECT 3.120 1.350 3.350 1.870 ;
-      RECT 5.580 1.725 5.810 2.015 ;
-      RECT 5.580 1.350 5.810 1.870 ;
-      RECT 7.410 1.725 7.640 2.015 ;
-      RECT 7.410 1.350 7.640 1.870 ;
-      RECT 2.875 0.835 3.165 1.065 ;
-      RECT 3.735 0.835 4.025 1.065 ;
-      RECT 2.875 0.835 4.025 1.065 ;
+      RECT 1.925 1.235 8.515 1.465 ;
+      RECT 3.245 1.725 3.475 2.015 ;
+      RECT 3.245 1.350 3.475 1.870 ;
+      RECT 4.625 1.725 4.855 2.015 ;
+      RECT 4.625 1.350 4.855 1.870 ;
+      RECT 8.255 1.725 8.485 2.015 ;
+      RECT 8.255 1.350 8.485 1.870 ;
+      RECT 2.875 2.185 7.035 2.415 ;
+      RECT 2.875 2.185 3.165 2.415 ;
       RECT 3.735 2.185 4.025 2.415 ;
-      RECT 3.765 3.385 3.995 3.675 ;
-      RECT 3.810 2.300 3.950 3.530 ;
-      RECT 3.735 2.185 7.190 2.415 ;
-      RECT 4.380 2.185 4.670 2.415 ;
-      RECT 5.060 2.185 5.350 2.415 ;
-      RECT 6.900 2.185 7.190 2.415 ;
-      RECT 7.595 0.835 7.885 1.065 ;
-      RECT 8.545 0.835 8.835 1.065 ;
-      RECT 7.595 0.835 8.835 1.065 ;
-      RECT 7.930 1.725 8.160 2.015 ;
-      RECT 8.545 3.415 8.835 3.645 ;
-      RECT 7.975 0.950 8.115 3.530 ;
-      RECT 7.900 3.415 8.835 3.645 ;
-      RECT 9.455 1.235 9.745 1.465 ;
-      RECT 10.130 1.725 10.360 2.015 ;
-      RECT 9.455 3.415 9.745 3.645 ;
-      RECT 9.455 1.235 10.390 1.465 ;
-      RECT 9.455 3.415 10.390 3.645 ;
-      RECT 10.175 1.350 10.315 3.530 ;
+      RECT 6.745 2.185 7.035 2.415 ;
+      RECT 8.500 0.835 9.650 1.065 ;
+      RECT 8.500 0.835 8.790 1.065 ;
+      RECT 9.360 0.835 9.650 1.065 ;
+      RECT 9.220 0.950 9.360 3.530 ;
+      RECT 7.745 2.185 9.435 2.415 ;
+      RECT 7.745 2.185 8.035 2.415 ;
+      RECT 6.960 3.415 9.435 3.645 ;
+      RECT 6.960 3.415 7.250 3.645 ;
+      RECT 10.270 1.235 10.560 1.465 ;
+      RECT 10.515 1.725 10.745 2.015 ;
+      RECT 9.790 3.415 10.080 3.645 ;
+      RECT 10.270 1.235 10.775 1.465 ;
+      RECT 9.790 3.415 10.775 3.645 ;
+      RECT 10.560 1.350 10.700 3.530 ;
       RECT 0.975 2.775 1.265 3.005 ;
       RECT 0.975 2.745 1.265 3.035 ;
   END

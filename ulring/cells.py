@@ -493,9 +493,9 @@ WIDTHS = {
     # total width in nm and finger count of every schematic device
     "ul12_muxfa_1": {
         "XN0": (1100, 1), "XP0": (420, 1), "XN1": (1100, 1), "XP1": (420, 1),
-        "XN2": (840, 1), "XN3": (840, 1), "XP2": (420, 1), "XN4": (3600, 3), "XP3": (420, 1),
-        "XN5": (420, 1), "XN6": (3600, 3), "XP4": (420, 1), "XN7": (2400, 2), "XP5": (420, 1),
-        "XN8": (840, 1), "XN9": (840, 1), "XP6": (420, 1), "XN10": (2400, 2), "XP7": (420, 1),
+        "XN2": (840, 1), "XN3": (840, 1), "XP2": (420, 1), "XN4": (1200, 1), "XP3": (420, 1),
+        "XN5": (3600, 3), "XN6": (4800, 4), "XP4": (420, 1), "XN7": (3600, 3), "XP5": (420, 1),
+        "XN8": (840, 1), "XN9": (840, 1), "XP6": (420, 1), "XN10": (1200, 1), "XP7": (420, 1),
     },
 }
 
@@ -664,94 +664,138 @@ def diode_1(template):
 
 def muxfa_1(template):
     """Full adder of three energy-restored multiplexers. The nfet row holds five strips: the input
-    inverters, the xor pass pair, XN4, the carry and sum pass devices, then XN7 and XN10."""
+    inverters, the xor pass pair, XN4, the carry pass devices, then the sum pass pair with XN7 and XN10."""
     size = sizes()
     name = "ul12_muxfa_1"
     width = finger_widths(name)
-    cell = frame(template, name, 24)
+    count = {device: entry[1] for device, entry in WIDTHS[name].items()}
+    pass_a, pass_cin, restore = count["XN5"], count["XN6"], count["XN7"]
     y0, y1, li_y0, li_y1 = contact_row(template)
 
+    # Check the finger counts that the slot map can take
+    if count["XN4"] != 1 or count["XN10"] != 1:
+        raise CellError(f"{name}: XN4 and XN10 carry XP3 and XP7 on one finger each, not {count['XN4']} and {count['XN10']}")
+    if pass_a < 3 or pass_a % 2 == 0 or pass_cin < 2 or pass_cin % 2 or restore < 3 or restore % 2 == 0:
+        raise CellError(f"{name}: the slot map needs an odd XN5 of 3 or more fingers, an even XN6 and an odd XN7 of "
+                        f"3 or more, not {pass_a}, {pass_cin} and {restore}")
+
+    # Slot indices: carry strip from c, its end e, the sum strip from s, its last VGND v
+    c = 16
+    e = c + 2 * (pass_cin + pass_a)
+    s = e + 2
+    v = s + 4 + 2 * restore
+    last = v + 4
+
     # Slot nets: contacts on even slots, gates on odd ones
-    lower_nets = {0: "b_n", 2: "VGND", 4: "a_n", 6: "b_n", 8: "h", 10: "B",
-                  12: "h_n", 14: "VGND", 16: "h_n", 18: "VGND",
-                  20: "A", 22: "COUT", 24: "CIN", 26: "COUT", 28: "CIN", 30: "SUM", 32: "cout_n",
-                  34: "VGND", 36: "cout_n", 38: "VGND", 40: "sum_n", 42: "VGND"}
-    lower_gates = {1: ("B", "XN1"), 3: ("A", "XN0"), 7: ("A", "XN3"), 9: ("a_n", "XN2"),
-                   13: ("h", "XN4"), 15: ("h", "XN4"), 17: ("h", "XN4"),
-                   21: ("h_n", "XN5"), 23: ("h", "XN6"), 25: ("h", "XN6"), 27: ("h", "XN6"),
-                   29: ("h_n", "XN8"), 31: ("h", "XN9"),
-                   35: ("COUT", "XN7"), 37: ("COUT", "XN7"), 39: ("SUM", "XN10"), 41: ("SUM", "XN10")}
-    strips = ((0, 4), (6, 10), (12, 18), (20, 32), (34, 42))
-    upper_nets = {0: "b_n", 2: "VPWR", 4: "a_n", 16: "h_n", 18: "VPWR", 20: "h",
-                  32: "COUT", 34: "VPWR", 36: "cout_n", 40: "sum_n", 42: "VPWR", 44: "SUM"}
-    upper_gates = {1: ("B", "XP1"), 3: ("A", "XP0"), 17: ("h", "XP3"), 19: ("h_n", "XP2"),
-                   33: ("cout_n", "XP4"), 35: ("COUT", "XP5"), 41: ("SUM", "XP7"), 43: ("sum_n", "XP6")}
-    upper_strips = ((0, 4), (16, 20), (32, 36), (40, 44))
-    keepers = (19, 33, 43)
+    lower_nets = {0: "b_n", 2: "VGND", 4: "a_n", 6: "b_n", 8: "h", 10: "B", 12: "h_n", 14: "VGND"}
+    lower_gates = {1: ("B", "XN1"), 3: ("A", "XN0"), 7: ("A", "XN3"), 9: ("a_n", "XN2"), 13: ("h", "XN4")}
+    for finger in range(pass_cin):
+        lower_nets[c + 2 * finger] = "CIN" if finger % 2 else "COUT"
+        lower_gates[c + 2 * finger + 1] = ("h", "XN6")
+    for finger in range(pass_a):
+        lower_nets[c + 2 * (pass_cin + finger)] = "A" if finger % 2 else "COUT"
+        lower_gates[c + 2 * (pass_cin + finger) + 1] = ("h_n", "XN5")
+    lower_nets[e] = "A"
+    lower_nets.update({s: "CIN", s + 2: "SUM", s + 4: "cout_n"})
+    lower_gates.update({s + 1: ("h_n", "XN8"), s + 3: ("h", "XN9")})
+    for finger in range(restore):
+        lower_nets[s + 6 + 2 * finger] = "cout_n" if finger % 2 else "VGND"
+        lower_gates[s + 5 + 2 * finger] = ("COUT", "XN7")
+    lower_nets.update({v + 2: "sum_n"})
+    lower_gates[v + 1] = ("SUM", "XN10")
+    strips = ((0, 4), (6, 10), (12, 14), (c, e), (s, v + 2))
+    upper_nets = {0: "b_n", 2: "VPWR", 4: "a_n", 12: "h_n", 14: "VPWR", 16: "h",
+                  e: "cout_n", e + 2: "VPWR", e + 4: "COUT", v: "sum_n", v + 2: "VPWR", v + 4: "SUM"}
+    upper_gates = {1: ("B", "XP1"), 3: ("A", "XP0"), 13: ("h", "XP3"), 15: ("h_n", "XP2"),
+                   e + 1: ("COUT", "XP5"), e + 3: ("cout_n", "XP4"), v + 1: ("SUM", "XP7"), v + 3: ("sum_n", "XP6")}
+    upper_strips = ((0, 4), (12, 16), (e, e + 4), (v, v + 4))
+    keepers = (15, e + 1, e + 3, v + 3)
     lower_width = {index: width[device] for index, (_, device) in lower_gates.items()}
     upper_width = {index: width[device] for index, (_, device) in upper_gates.items()}
 
-    # Space the slots: strip breaks, jogs, contact pitch and the A drop between two contacts
+    # Space the slots: strip breaks, jogs, contact pitch and li1 that crosses the contact row beside a contact
     half_li = size.li_width // 2
     pitch = template.gate_length + 2 * size.licon_gate + size.contact
     wall = size.li_space + size.li_width - pitch // 2
     pad = size.poly_space + size.contact + 2 * size.poly_licon - pitch
     room = size.diff_space + 2 * size.licon_diff - 2 * size.licon_gate - template.gate_length
-    gaps = {5: room, 10: room, 19: wall, 20: wall, 30: pad, 32: room, 38: pad, 43: wall}
-    for first, last in strips:
-        for index in range(first + 2, last, 2):
+    gaps = {5: room, 10: room, 12: wall, 14: room, e: room, e + 1: pad, s + 1: pad, v + 1: pad, v + 3: wall}
+    for first, final in strips:
+        for index in range(first + 2, final, 2):
             left, right = lower_width[index - 1], lower_width[index + 1]
             if left != right:
                 side = index - 1 if left < right else index
                 gaps[side] = gaps.get(side, 0) + jog_gap()
-    spans = slots(size.first_contact, 45, template.gate_length, gaps)
+    spans = slots(size.first_contact, last + 1, template.gate_length, gaps)
     x = [(span[0] + span[1]) // 2 for span in spans]
-    if spans[44][1] + size.licon_diff + size.diff_edge > cell.width:
-        raise CellError(f"{name}: the slots end at {spans[44][1] / 1000:g} um, past the {cell.width / 1000:g} um cell")
+
+    # Take the fewest sites that hold the slots and the SUM strap on its track column
+    sites = -(-(spans[last][1] + size.licon_diff + size.diff_edge) // template.site_width)
+    while True:
+        column = (x[last] - template.x_offset + template.x_pitch - 1) // template.x_pitch
+        if track_box(template, column, 0)[2] > sites * template.site_width - size.li_edge:
+            column -= 1
+        box = track_box(template, column, 0)
+        if max(spans[last][1], box[2]) <= sites * template.site_width - size.li_edge and box[2] >= spans[last][0]:
+            break
+        sites += 1
+    cell = frame(template, name, sites)
+
+    # Keep XN8 low enough for XP4's poly above it
+    xn8_top = template.nfet_bottom + lower_width[s + 1] + size.poly_endcap
+    if xn8_top + size.poly_space > y0 - size.poly_licon_end:
+        raise CellError(f"{name}: XN8 of {lower_width[s + 1] / 1000:g} um ends its poly at {xn8_top / 1000:g} um, within "
+                        f"{size.poly_space / 1000:g} um of XP4's poly contact at {(y0 - size.poly_licon_end) / 1000:g} um")
 
     # Draw the device rows
     lower = Row(cell, template, "n", spans, template.min_width)
     upper = Row(cell, template, "p", spans, template.min_width)
+    cin_band, a_band = (c, c + 2 * pass_cin - 2), (c + 2 * pass_cin + 2, e)
+    lifted = [index for band, net in ((cin_band, "CIN"), (a_band, "A")) for index in range(band[0], band[1] + 1, 2) if lower_nets[index] != net]
     gate_nets = {index: net for index, (net, _) in lower_gates.items()}
-    for first, last in strips:
-        bare = (26,) if first == 20 else ()
-        lower.draw(first, last, lower_nets, gate_nets, bare=bare, widths={index: lower_width[index] for index in range(first + 1, last, 2)})
+    for first, final in strips:
+        lower.draw(first, final, lower_nets, gate_nets, bare=lifted, widths={index: lower_width[index] for index in range(first + 1, final, 2)})
     gate_nets = {index: net for index, (net, _) in upper_gates.items()}
-    for first, last in upper_strips:
-        upper.draw(first, last, upper_nets, gate_nets, widths={index: upper_width[index] for index in range(first + 1, last, 2)})
-    for index in (2, 14, 18, 34, 38, 42):
+    for first, final in upper_strips:
+        upper.draw(first, final, upper_nets, gate_nets, widths={index: upper_width[index] for index in range(first + 1, final, 2)})
+    for index in [index for index, net in lower_nets.items() if net == "VGND"]:
         lower.rail(index, "VGND")
-    for index in (2, 18, 34, 42):
+    for index in (2, 14, e + 2, v + 2):
         upper.rail(index, "VPWR")
 
     # Draw the gates, nfet-only ones up to the contact row where they are contacted
     top = {index: lower.span_y(lower_width[index])[1] for index in lower_gates}
-    contacted = (1, 7, 13, 21, 23, 29, 31, 37, 39)
+    g6, g5, g7 = c + 3, e - 1, s + 5
+    contacted = (1, 7, 13, g6, g5, s + 3, g7, v + 1)
     for index, (net, _) in lower_gates.items():
-        high = upper.y1 if index in upper_gates else top[index]
+        through = index in upper_gates and index not in keepers
+        high = upper.y1 if through else top[index]
         gate(cell, spans[index], lower.y0, high, net)
-        if index in contacted and index not in upper_gates:
+        if index in contacted and not through:
             cell.add("poly", spans[index][0], high + size.poly_endcap, spans[index][1], y0 - size.poly_licon_end, net)
     for index in keepers:
         net = upper_gates[index][0]
         gate(cell, spans[index], upper.y0, upper.y1, net)
         cell.add("poly", spans[index][0], y1, spans[index][1], upper.y0 - size.poly_endcap, net)
     for index in contacted + keepers:
-        net = (lower_gates.get(index) or upper_gates[index])[0]
+        net = upper_gates[index][0] if index in keepers else lower_gates[index][0]
         poly_contact(cell, template, x[index] - size.contact // 2, spans[index], net)
 
-    # Join finger groups below the nfet row
-    for first, last, net in ((3, 7, "A"), (13, 17, "h"), (23, 27, "h"), (35, 37, "COUT"), (39, 41, "SUM")):
-        gate_bar(cell, template, spans[first], spans[last], net)
+    # Join finger groups below the nfet row, XN8 with XN5 under the break
+    for first, final, net in ((3, 7, "A"), (c + 1, c + 2 * pass_cin - 1, "h"), (c + 2 * pass_cin + 1, s + 1, "h_n"), (s + 5, v - 1, "COUT")):
+        gate_bar(cell, template, spans[first], spans[final], net)
 
-    # Routing levels: met1 over the nfets, li1 and met1 in the channel, met1 over the pfets
+    # Routing levels: met1 over the nfets, met1 lanes and li1 in the channel, met1 over the pfets
     n3 = template.contact_y - 520
     n2, n1 = n3 - 400, n3 - 800
     h1 = template.contact_y + 430
+    c2 = h1 + 370
     _, r7, _, r7_top = track_box(template, 0, 7)
     _, r8, _, r8_top = track_box(template, 0, 8)
     _, r9, _, r9_top = track_box(template, 0, 9)
     p = upper.cuts[0][0] + size.contact // 2
+    under = track_box(template, 0, 1)[3]
+    floor = template.rail_li_width // 2 + size.li_space
 
     def riser(index, net, high):
         cell.add("li1", x[index] - half_li, li_y0, x[index] + half_li, high, net)
@@ -760,18 +804,35 @@ def muxfa_1(template):
         via_pad(cell, x[index], template.contact_y, net, "y")
         cell.add("met1", x[index] - half_li - size.m1_mcon, low, x[index] + half_li + size.m1_mcon, template.contact_y, net)
 
-    def run(net, first, last, y):
+    def run(net, first, final, y):
         cell.add("met1", x[first] - half_li - size.m1_mcon_end, y - half_li - size.m1_mcon,
-                 x[last] + half_li + size.m1_mcon_end, y + half_li + size.m1_mcon, net)
+                 x[final] + half_li + size.m1_mcon_end, y + half_li + size.m1_mcon, net)
 
     def post(index, net, low, high):
         cell.add("met1", x[index] - 70, low, x[index] + 70, high, net)
 
-    # A: XN0 and XN3 share a bar, then li1 over the xor strips down to XN5
+    def lane(net, first, final, y, vias):
+        run(net, first, final, y)
+        for index in vias:
+            via_pad(cell, x[index], y, net)
+
+    # Lift the licons of other nets over the CIN and A bands below the carry strip
+    for index in lifted:
+        lower.contacts(index, lower_nets[index], low=under + size.li_space)
+    for band, net in ((cin_band, "CIN"), (a_band, "A")):
+        for index in range(band[0], band[1] + 1, 2):
+            if lower_nets[index] == net:
+                lower.reach(index, net, floor, lower.strap_of(index)[1])
+        cell.add("li1", spans[band[0]][0], floor, spans[band[1]][1], under, net)
+
+    # A: XN0 and XN3 share a bar, then the top channel lane over to the A band
     column = track_box(template, 4, 0)
     cell.add("li1", x[7] - half_li, li_y0, max(column[2], x[7] + half_li), r9_top, "A")
-    cell.add("li1", x[7] - half_li, r8, x[20] + half_li, r8_top, "A")
-    cell.add("li1", spans[20][0], lower.strap_of(20)[0], spans[20][1], r8_top, "A")
+    a_in = c + 2 * pass_cin + 2
+    lower.reach(a_in, "A", lower.strap_of(a_in)[0], r9_top)
+    run("A", 7, a_in, r9 + half_li)
+    via_pad(cell, template.track_x(4), r9 + half_li, "A")
+    via_pad(cell, x[a_in], r9 + half_li, "A")
 
     # a_n: nfet to pfet on li1, contacted in the break, bridged over to XN2 in poly
     lower.reach(4, "a_n", lower.strap_of(4)[0], upper.strap_of(4)[1])
@@ -782,7 +843,6 @@ def muxfa_1(template):
     cell.add("poly", spans[9][0], top[9] + size.poly_endcap, spans[9][1], bridge + size.poly_width, "a_n")
 
     # B: over the input strip on met1 and down to XN2's source
-    column = track_box(template, 1, 0)
     b_x = spans[4][0] - size.li_space - half_li
     cell.add("li1", x[1] - half_li, template.contact_y - half_li, b_x + half_li, h1 + half_li, "B")
     via_pad(cell, b_x, h1, "B")
@@ -798,87 +858,76 @@ def muxfa_1(template):
     via_pad(cell, x[6], n1, "b_n")
     cell.add("met1", x[0], n1 - half_li - size.m1_mcon, x[6], n1 + half_li + size.m1_mcon, "b_n")
 
-    # h: along the nfet tops, with a li1 path from XP2 to XN6's contact
+    # h: along the nfet tops to XN4, XN6 and XN9, and on li1 from XN6's contact to XP2's drain
     lower.reach(8, "h", lower.strap_of(8)[0], n3 + half_li)
     via_pad(cell, x[8], n3, "h")
-    run("h", 8, 31, n3)
-    for index in (13, 23, 31):
+    run("h", 8, s + 3, n3)
+    for index in (13, g6, s + 3):
         stub(index, "h", n3)
-    cell.add("li1", spans[20][0], r9, spans[20][1], upper.strap_of(20)[1], "h")
-    cell.add("li1", spans[20][0], r9, x[23] + half_li, r9_top, "h")
-    riser(23, "h", r9_top)
+    riser(g6, "h", r8_top)
+    cell.add("li1", spans[16][0], r8, x[g6] + half_li, r8_top, "h")
+    cell.add("li1", spans[16][0], r8, spans[16][1], upper.strap_of(16)[1], "h")
 
-    # h_n: XN4 drains on met1, up to a channel track that meets the three h_n contacts
-    lower.reach(16, "h_n", lower.strap_of(16)[0], h1 + half_li)
-    for index in (12, 16):
-        via_pad(cell, x[index], n2, "h_n")
-    run("h_n", 12, 16, n2)
-    via_pad(cell, x[16], h1, "h_n")
-    via_pad(cell, x[16], p, "h_n", "y")
-    post(16, "h_n", h1, p)
-    run("h_n", 16, 29, h1)
-    for index in (19, 21, 29):
+    # h_n: XN4 and XP3 drains on li1, then a channel lane to XP2's gate and the XN5 and XN8 bar
+    lower.reach(12, "h_n", lower.strap_of(12)[0], upper.strap_of(12)[1])
+    lane("h_n", 12, g5, h1, (12, 15, g5))
+    for index in (15, g5):
         riser(index, "h_n", h1 + half_li)
-        via_pad(cell, x[index], h1, "h_n")
 
-    # CIN: under XN6's middle COUT contact, whose licons are lifted clear
-    under = track_box(template, 0, 1)[3]
-    lower.contacts(26, "COUT", low=under + size.li_space)
-    for index in (24, 28):
-        lower.reach(index, "CIN", template.rail_li_width // 2 + size.li_space, lower.strap_of(index)[1])
-    cell.add("li1", spans[24][0], template.rail_li_width // 2 + size.li_space, spans[28][1], under, "CIN")
+    # CIN: the band below XN6, and met1 from a crossing on the band over to XN8's source
+    cin_y = template.track_y(1)
+    cin_x = max(template.track_x(column) for column in range(sites) if track_box(template, column, 1)[2] <= spans[cin_band[1]][1])
+    via_pad(cell, cin_x, cin_y, "CIN")
+    via_pad(cell, x[s], cin_y, "CIN")
+    cell.add("met1", cin_x - half_li - size.m1_mcon_end, cin_y - half_li - size.m1_mcon,
+             x[s] + half_li + size.m1_mcon_end, cin_y + half_li + size.m1_mcon, "CIN")
 
-    # COUT: pass drains on met1, up beside the CIN contacts and along the channel
-    for index in (22, 26):
-        via_pad(cell, x[index], n2, "COUT")
-    run("COUT", 22, 26, n2)
-    lower.reach(26, "COUT", lower.strap_of(26)[0], r8_top)
-    cell.add("li1", spans[26][0], r8, x[37] + half_li, r8_top, "COUT")
-    riser(37, "COUT", r8_top)
-    cell.add("li1", spans[32][0], r8, spans[32][1], upper.strap_of(32)[1], "COUT")
+    # COUT: pass drains on met1, up between the two bars, along the middle lane and onto li1 by the pfets
+    cout_up = c + 2 * pass_cin
+    couts = [index for index in range(c, e + 1, 2) if lower_nets[index] == "COUT"]
+    lane("COUT", couts[0], couts[-1], n2, couts)
+    lower.reach(cout_up, "COUT", lower.strap_of(cout_up)[0], c2 + half_li)
+    riser(e + 1, "COUT", r8_top)
+    lane("COUT", cout_up, e + 1, c2, (cout_up, e + 1))
+    cell.add("li1", spans[e + 1][0], r8, spans[g7][1], r8_top, "COUT")
+    cell.add("li1", spans[e + 4][0], r8, spans[e + 4][1], upper.strap_of(e + 4)[1], "COUT")
+    riser(g7, "COUT", r8_top)
 
-    # cout_n: nfet drains on met1, up past its keeper's contact to XP5's drain
-    for index in (32, 36):
-        via_pad(cell, x[index], n2, "cout_n")
-    run("cout_n", 32, 36, n2)
-    via_pad(cell, x[33], template.contact_y, "cout_n", "y")
-    via_pad(cell, x[36], p, "cout_n")
-    post(33, "cout_n", n2, p)
-    run("cout_n", 33, 36, p)
+    # cout_n: nfet drains on met1, up a post to XP5's drain, and a lane to XP4's gate
+    outs = [index for index in range(s + 4, v, 2) if lower_nets[index] == "cout_n"]
+    lane("cout_n", outs[0], max(outs[-1], s + 7), n2, outs)
+    post(s + 7, "cout_n", n2, p)
+    riser(e + 3, "cout_n", h1 + half_li)
+    lane("cout_n", e + 3, s + 7, h1, (e + 3,))
+    lane("cout_n", e, s + 7, p, (e,))
 
-    # SUM: along the nfet bottoms to the far right, up to XP6, and over from its contact
-    via_pad(cell, x[30], n1, "SUM")
-    run("SUM", 30, 44, n1)
-    column = (x[44] - template.x_offset + template.x_pitch - 1) // template.x_pitch
-    if track_box(template, column, 0)[2] > cell.width - size.li_edge:
-        column -= 1
-    column = track_box(template, column, 0)
-    cell.add("li1", min(spans[44][0], column[0]), n1 - half_li, max(spans[44][1], column[2]), upper.strap_of(44)[1], "SUM")
-    via_pad(cell, x[44], n1, "SUM")
-    riser(39, "SUM", r7_top)
-    cell.add("li1", x[39] - half_li, r7, spans[44][1], r7_top, "SUM")
+    # SUM: along the nfet bottoms to the far right, up to XP6, and over from XN10's contact
+    lane("SUM", s + 2, last, n1, (s + 2, last))
+    cell.add("li1", min(spans[last][0], box[0]), n1 - half_li, max(spans[last][1], box[2]), upper.strap_of(last)[1], "SUM")
+    riser(v + 1, "SUM", r7_top)
+    cell.add("li1", x[v + 1] - half_li, r7, spans[last][1], r7_top, "SUM")
 
-    # sum_n: nfet drain on met1, up past its keeper's contact to XP7's drain
-    via_pad(cell, x[40], n3, "sum_n")
-    via_pad(cell, x[43], template.contact_y, "sum_n", "y")
-    via_pad(cell, x[40], p, "sum_n")
-    run("sum_n", 40, 43, n3)
-    run("sum_n", 40, 43, p)
-    post(43, "sum_n", n3, p)
+    # sum_n: nfet drain on met1, up a post past its keeper's contact to XP7's drain
+    via_pad(cell, x[v + 2], n3, "sum_n")
+    via_pad(cell, x[v + 3], template.contact_y, "sum_n", "y")
+    via_pad(cell, x[v], p, "sum_n")
+    run("sum_n", v + 2, v + 3, n3)
+    run("sum_n", v, v + 3, p)
+    post(v + 3, "sum_n", n3, p)
 
     # Name the inner nets on met1 for probes, a_n on a pad of its own
     via_pad(cell, x[4], r8 + half_li, "a_n")
     cell.add("met1", x[4] - half_li - size.m1_mcon_end, r8 + half_li - half_li - size.m1_mcon_end,
              x[4] + half_li + size.m1_mcon_end, r8 + half_li + half_li + size.m1_mcon_end, "a_n")
-    for net, index, y in (("a_n", 4, r8 + half_li), ("b_n", 0, template.contact_y), ("h", 11, n3), ("h_n", 25, h1),
-                          ("cout_n", 33, r8 + half_li), ("sum_n", 43, r8 + half_li)):
+    for net, index, y in (("a_n", 4, r8 + half_li), ("b_n", 0, template.contact_y), ("h", 11, n3), ("h_n", 21, h1),
+                          ("cout_n", s + 5, h1), ("sum_n", v + 3, r8 + half_li)):
         cell.label("met1", net, x[index], y)
 
     pin_near(cell, template, "A", x[7], 9, "INPUT")
     pin_near(cell, template, "B", x[1], 5, "INPUT")
-    pin_near(cell, template, "CIN", x[26], 1, "INPUT")
-    pin_near(cell, template, "COUT", x[33], 8, "OUTPUT")
-    pin_near(cell, template, "SUM", x[41], 7, "OUTPUT")
+    pin_near(cell, template, "CIN", x[c + 4], 1, "INPUT")
+    pin_near(cell, template, "COUT", x[e + 4], 8, "OUTPUT")
+    pin_near(cell, template, "SUM", x[v + 1], 7, "OUTPUT")
     power_pins(cell, template)
     return finish(cell)
 
