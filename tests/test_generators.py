@@ -59,11 +59,50 @@ def drawn_devices(cell):
 
 
 def schematic_devices(text):
-    """Model, gate, drain and source, and width in nm of every device line."""
+    """Model, gate, drain and source, and width in nm of every finger, m of them for a line with m."""
     found = []
-    for drain, gate, source, model, width in re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+w=([\d.]+)", text, re.M | re.I):
-        found.append((model, gate, frozenset((drain, source)), round(float(width) * 1000)))
+    for name, drain, gate, source, model, width, fingers in device_lines(text):
+        found += [(model, gate, frozenset((drain, source)), width)] * fingers
     return found
+
+
+def device_lines(text):
+    """Name, drain, gate, source, model, finger width in nm and finger count of every transistor line."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not re.match(r"X\S", line, re.I) or len(words) < 6 or "fet" not in words[5].lower():
+            continue
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in parameters:
+            raise ValueError(f"device line without w: {line}")
+        if not re.fullmatch(r"\d+", parameters.get("m", "1")) or int(parameters.get("m", "1")) < 1:
+            raise ValueError(f"device line with a garbled m: {line}")
+        found.append((words[0], words[1], words[2], words[3], words[5], round(float(parameters["w"]) * 1000), int(parameters.get("m", "1"))))
+    return found
+
+
+@pytest.mark.parametrize("line, fingers", [
+    ("XN5 COUT h_n A VNB nfet w=1.20 l=0.15 m=3", [1200] * 3),
+    ("XN4 h_n h VGND VNB nfet w=1.20 l=0.15", [1200]),
+    ("XN6 COUT h CIN VNB nfet m=4 l=0.15 w=1.2", [1200] * 4),
+])
+def test_schematic_fingers_follow_m(line, fingers):
+    found = schematic_devices(line)
+    print(f"  {line}: {[device[3] for device in found]}")
+    assert [device[3] for device in found] == fingers
+
+
+@pytest.mark.parametrize("line", [
+    "XN5 COUT h_n A VNB nfet w=1.20 l=0.15 m=three",
+    "XN5 COUT h_n A VNB nfet w=1.20 l=0.15 m=0",
+    "XN5 COUT h_n A VNB nfet w=1.20 l=0.15 m=2.5",
+    "XN5 COUT h_n A VNB nfet l=0.15 m=3",
+])
+def test_garbled_device_line_is_refused(line):
+    print(f"  {line}")
+    with pytest.raises(ValueError, match="device line"):
+        schematic_devices(line)
 
 
 def merged(devices):
@@ -159,30 +198,35 @@ def test_diffusion_step_needs_its_gap(short, wide_first):
 # ul12_muxfa_1 fingers
 
 MUXFA = "ul12_muxfa_1"
-DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+w=([\d.]+)", re.M | re.I)
 
 
 def test_muxfa_fingers_add_up_to_the_schematic():
     text = (ROOT / "cells" / f"{MUXFA}.spice").read_text()
-    written = {name: (model, gate, frozenset((drain, source)), round(float(width) * 1000))
-               for name, drain, gate, source, model, width in DEVICE.findall(text)}
+    written = {name: (model, gate, frozenset((drain, source)), width, fingers)
+               for name, drain, gate, source, model, width, fingers in device_lines(text)}
     assert len(written) == 19 and set(written) == set(cells.WIDTHS[MUXFA])
     drawn = drawn_devices(cells.build(MUXFA))
-    for name, (model, gate, ends, width) in sorted(written.items()):
-        fingers = [one[3] for one in drawn if one[:3] == (model, gate, ends)]
-        print(f"  {name}: {' + '.join(str(one) for one in fingers)} = {sum(fingers)} nm, schematic {width} nm")
-        assert sum(fingers) == width and len(set(fingers)) == 1
-        assert cells.WIDTHS[MUXFA][name] == (width, len(fingers))
-    assert len(drawn) == sum(count for _, count in cells.WIDTHS[MUXFA].values())
+    for name, (model, gate, ends, width, fingers) in sorted(written.items()):
+        found = [one[3] for one in drawn if one[:3] == (model, gate, ends)]
+        print(f"  {name}: {' + '.join(str(one) for one in found)} nm, schematic {fingers} x {width} nm")
+        assert found == [width] * fingers
+        assert cells.WIDTHS[MUXFA][name] == (width * fingers, fingers)
+    assert len(drawn) == sum(count for _, count in cells.WIDTHS[MUXFA].values()) == 26
 
 
 @pytest.mark.parametrize("device, entry, refused", [
-    ("XN4", (3660, 3), None),
-    ("XN4", (3675, 3), r"ul12_muxfa_1: a 1225 nm nfet does not fit below 1560 nm"),
+    ("XN4", (1220, 1), None),
+    ("XN4", (1225, 1), r"ul12_muxfa_1: a 1225 nm nfet does not fit below 1560 nm"),
+    ("XN5", (3660, 3), None),
+    ("XN5", (3675, 3), r"ul12_muxfa_1: a 1225 nm nfet does not fit below 1560 nm"),
     ("XP3", (1555, 1), r"ul12_muxfa_1: a 1555 nm pfet does not fit above 2190 nm"),
-    ("XN6", (3600, 0), r"ul12_muxfa_1: XN6 of 3.6 um does not split into 0 fingers"),
-    ("XN7", (2410, 3), r"ul12_muxfa_1: XN7 of 2.41 um does not split into 3 fingers"),
+    ("XN6", (4800, 0), r"ul12_muxfa_1: XN6 of 4.8 um does not split into 0 fingers"),
+    ("XN7", (3610, 3), r"ul12_muxfa_1: XN7 of 3.61 um does not split into 3 fingers"),
     ("XN7", (2406, 2), r"ul12_muxfa_1: XN7 of 2.406 um does not split into 2 fingers on the 5 nm grid"),
+    ("XN6", (3600, 3), r"ul12_muxfa_1: the slot map needs .* not 3, 3 and 3"),
+    ("XN5", (4800, 4), r"ul12_muxfa_1: the slot map needs .* not 4, 4 and 3"),
+    ("XN10", (2400, 2), r"ul12_muxfa_1: XN4 and XN10 carry XP3 and XP7 on one finger each, not 1 and 2"),
+    ("XN8", (1200, 1), r"ul12_muxfa_1: XN8 of 1.2 um ends its poly at 1.67 um, within 0.21 um of XP4's poly contact"),
 ])
 def test_muxfa_finger_over_its_room_is_refused(monkeypatch, device, entry, refused):
     monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], device: entry})
@@ -196,11 +240,21 @@ def test_muxfa_finger_over_its_room_is_refused(monkeypatch, device, entry, refus
         assert rules.check(cell, rules.load()) == []
 
 
+@pytest.mark.parametrize("fingers", [5, 7])
+def test_muxfa_takes_more_carry_fingers(monkeypatch, fingers):
+    monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], "XN5": (1200 * fingers, fingers), "XN7": (1200 * fingers, fingers)})
+    cell = cells.build(MUXFA)
+    print(f"  XN5 and XN7 of {fingers} fingers: {cell.width / 1000:g} um, {len(cell.devices)} devices")
+    assert rules.check(cell, rules.load()) == []
+    access.check(cell, Template(), rules.load())
+    assert len(cell.devices) == 26 + 2 * (fingers - 3)
+
+
 @pytest.mark.parametrize("first, second", [(840, 1200), (1200, 840)])
 def test_muxfa_steps_toward_the_narrower_gate(monkeypatch, first, second):
-    monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], "XN8": (first, 1), "XN9": (second, 1)})
+    monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], "XN9": (first, 1), "XN7": (3 * second, 3)})
     cell = cells.build(MUXFA)
-    print(f"  XN8 {first} nm, XN9 {second} nm: {len(cell.rects)} rects")
+    print(f"  XN9 {first} nm, XN7 3 x {second} nm: {len(cell.rects)} rects")
     assert rules.check(cell, rules.load()) == []
     template = Template()
     access.check(cell, template, rules.load())
