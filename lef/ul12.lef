@@ -546,6 +546,7 @@ MACRO ul12_muxfa_1
         RECT 7.020 0.255 7.190 1.445 ;
         RECT 6.160 0.255 7.190 0.595 ;
         RECT 1.770 1.705 2.155 3.315 ;
+        RECT 1.985 3.145 2.765 3.315 ;
         RECT 6.160 0.435 6.330 3.315 ;
       LAYER met1 ;
         RECT 1.710 3.115 6.390 3.345 ;

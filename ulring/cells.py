@@ -828,6 +828,7 @@ def muxfa_1(template):
     # A: XN0 and XN3 share a bar, then the top channel lane over to the A band
     column = track_box(template, 4, 0)
     cell.add("li1", x[7] - half_li, li_y0, max(column[2], x[7] + half_li), r9_top, "A")
+    cell.add("li1", column[0], r9, x[12] - half_li - size.li_space, r9_top, "A")
     a_in = c + 2 * pass_cin + 2
     lower.reach(a_in, "A", lower.strap_of(a_in)[0], r9_top)
     run("A", 7, a_in, r9 + half_li)
