@@ -226,7 +226,8 @@ def test_muxfa_fingers_add_up_to_the_schematic():
     ("XN6", (3600, 3), r"ul12_muxfa_1: the slot map needs .* not 3, 3 and 3"),
     ("XN5", (4800, 4), r"ul12_muxfa_1: the slot map needs .* not 4, 4 and 3"),
     ("XN10", (2400, 2), r"ul12_muxfa_1: XN4 and XN10 carry XP3 and XP7 on one finger each, not 1 and 2"),
-    ("XN8", (1200, 1), r"ul12_muxfa_1: XN8 of 1.2 um ends its poly at 1.67 um, within 0.21 um of XP4's poly contact"),
+    ("XN8", (1025, 1), None),
+    ("XN8", (1030, 1), r"ul12_muxfa_1: XN8 of 1.03 um ends its poly at 1.5 um, within 0.21 um of XP4's poly contact"),
 ])
 def test_muxfa_finger_over_its_room_is_refused(monkeypatch, device, entry, refused):
     monkeypatch.setitem(cells.WIDTHS, MUXFA, {**cells.WIDTHS[MUXFA], device: entry})
