@@ -49,7 +49,7 @@ specification's locked part and is never edited here.
 | ul12_nand2_1 | Y = !(A & B) | A, B, Y | 3 | 5.63 |
 | ul12_conb_1 | HI = 1, LO = 0 | HI, LO | 3 | 5.63 |
 | ul12_diode_1 | antenna diode | DIODE | 2 | 3.75 |
-| ul12_muxfa_1 | full adder of three multiplexers, SUM = A ^ B ^ CIN, COUT = majority of A, B, CIN | A, B, CIN, COUT, SUM | 24 | 45.04 |
+| ul12_muxfa_1 | full adder of three multiplexers, SUM = A ^ B ^ CIN, COUT = majority of A, B, CIN | A, B, CIN, COUT, SUM | 25 | 46.92 |
 | ul12_tap_1 | n-well tap to VPWR, substrate tap to VGND | | 1 | 1.88 |
 | ul12_fill_1, ul12_fill_2 | filler | | 1, 2 | 1.88, 3.75 |
 
