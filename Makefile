@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract signoff test lef sizing gmin clean
+.PHONY: all setup views extract signoff test lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -45,6 +45,14 @@ sizing: setup
 # Leakage of the extracted ul12_inv_1 against gmin at tt and ss
 gmin: extract
 	@$(call timed,$(PY) benches/gmin/sweep.py)
+
+# ul12_muxfa_1 sizing rules at tt and ss on the chosen widths
+muxfa: setup
+	@$(call timed,$(PY) benches/muxfa/run.py --write)
+
+# The same rules over five process sections and three temperatures, outside CI
+corners: setup
+	@$(call timed,$(PY) benches/muxfa/run.py --corners all --rules fight,restore,cascade,chain --write)
 
 clean:
 	rm -rf build

@@ -1,0 +1,32 @@
+ul12_muxfa_1 single-device currents for the hand check of the falling fight
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+* options.spice holds the [spice] options of signoff/ul12.toml
+.include options.spice
+.include widths.spice
+
+.param vdd=0.5
+Vpwr vpwr 0 {vdd}
+Vsweep sweep 0 0
+
+* XN5 alone, gate at the rail and source at 0 V, drain swept
+Vpass sweep pass_drain 0
+Xpass pass_drain vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn5} l=0.15 m={m_xn5}
+
+* XP4 alone, gate at 0 V and source at the rail, drain swept
+Vkeep keep_drain sweep 0
+Xkeep keep_drain 0 vpwr vpwr sky130_fd_pr__pfet_01v8 w={w_xp4} l={l_xp4} m={m_xp4}
+
+* XN7 and XP5 alone, input swept
+Xinvn inv_out sweep 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn7} l=0.15 m={m_xn7}
+Xinvp inv_out sweep vpwr vpwr sky130_fd_pr__pfet_01v8 w={w_xp5} l=0.15 m={m_xp5}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vsweep 0 0.5 0.1m
+wrdata hand.dat v(sweep) v(inv_out) i(vpass) i(vkeep)
+.endc
+.end
