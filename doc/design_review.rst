@@ -37,8 +37,10 @@ repository. The others name the part that will cover them.
        chain launched from ul12_nand2_1 and from ul12_buf_2, both edges, tt
        and ss. A [[spec]] row for each edge and corner requires stage 16 to
        settle within 10 % of its rail.
-     - Not built yet: the chain [[bench]] and its [[spec]] rows of the MUXFA
-       issue.
+     - The study's chain bench, ``benches/muxfa/chain_nand2.sp`` and
+       ``chain_buf2.sp`` (``make muxfa``, see ``doc/muxfa_sizing.rst``). Not
+       built yet: the chain [[bench]] and its [[spec]] rows in the sign-off
+       configuration.
    * - R2
      - A rising data input of a minimum multiplexer at ss and -40 C leaves the
        pass node near 0.2 V, below the restoring inverter's switching point,
@@ -47,8 +49,9 @@ repository. The others name the part that will cover them.
      - In the loaded cascade at ss and -40 C the delivered level must clear the
        switching point by 30 mV, with the inverter skewed towards its nfet.
        Pass width and skew are chosen together with R1.
-     - Not built yet: the rising-restore and chain benches of the MUXFA issue,
-       tt and ss (see S5 for the margin row).
+     - The study's rising-restore, loaded-cascade and chain benches in
+       ``benches/muxfa`` (``make muxfa``, see ``doc/muxfa_sizing.rst``). Not
+       built yet: their [[spec]] rows (see S5 for the margin row).
    * - R3
      - The default gmin of 1e-12 S holds a slow pass node near 0.2 V at ss and
        -40 C, and its current (2.8 pA against 3.6 fA) outweighs the switching
@@ -225,8 +228,9 @@ ul12_inv_1 at the widths of its schematic. Its select H is held high
        within 10 % of the rail 7.5 ms after the edge.
      - holds
      - A [[spec]] row requires the delivered level with the keeper disabled
-       to exceed the switching point by at least 30 mV, at tt and ss. Not
-       built yet: the rising-restore bench of the MUXFA issue and that row.
+       to exceed the switching point by at least 30 mV, at tt and ss. The
+       rising-restore bench is ``benches/muxfa/restore.sp`` (``make muxfa``).
+       Not built yet: that row.
 
 Note that in S1 the driven pin is still at 12 mV when COUT crosses 50 %,
 because the driver's nfet is in series with the pass device against the

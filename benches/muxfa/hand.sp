@@ -1,4 +1,4 @@
-ul12_muxfa_1 single-device currents for the hand check of the falling fight
+ul12_muxfa_1 currents of 1 um devices for the hand check of the falling fight
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
@@ -10,13 +10,13 @@ ul12_muxfa_1 single-device currents for the hand check of the falling fight
 Vpwr vpwr 0 {vdd}
 Vsweep sweep 0 0
 
-* XN5 alone, gate at the rail and source at 0 V, drain swept
+* A 1 um nfet, gate at the rail and source at 0 V, drain swept
 Vpass sweep pass_drain 0
-Xpass pass_drain vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn5} l=0.15 m={m_xn5}
+Xpass pass_drain vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 
-* XP4 alone, gate at 0 V and source at the rail, drain swept
+* A 1 um pfet of the keeper's length, gate at 0 V and source at the rail, drain swept
 Vkeep keep_drain sweep 0
-Xkeep keep_drain 0 vpwr vpwr sky130_fd_pr__pfet_01v8 w={w_xp4} l={l_xp4} m={m_xp4}
+Xkeep keep_drain 0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l={l_xp4}
 
 * XN7 and XP5 alone, input swept
 Xinvn inv_out sweep 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn7} l=0.15 m={m_xn7}

@@ -21,19 +21,19 @@ XP1 b_n B VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp1} l=0.15 m={m_xp1}
 * xor multiplexer
 XN2 h a_n B VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn2} l=0.15 m={m_xn2}
 XN3 h A b_n VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn3} l=0.15 m={m_xn3}
-XP2 h keep_h VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp2} l=0.15 m={m_xp2}
+XP2 h keep_h VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp2} l={l_xp2} m={m_xp2}
 XN4 h_n h VGND VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn4} l=0.15 m={m_xn4}
 XP3 h_n h VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp3} l=0.15 m={m_xp3}
 * carry multiplexer
 XN5 COUT h_n A VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn5} l=0.15 m={m_xn5}
 XN6 COUT h CIN VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn6} l=0.15 m={m_xn6}
-XP4 COUT keep_cout VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp4} l=0.15 m={m_xp4}
+XP4 COUT keep_cout VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp4} l={l_xp4} m={m_xp4}
 XN7 cout_n COUT VGND VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn7} l=0.15 m={m_xn7}
 XP5 cout_n COUT VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp5} l=0.15 m={m_xp5}
 * sum multiplexer
 XN8 SUM h_n CIN VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn8} l=0.15 m={m_xn8}
 XN9 SUM h cout_n VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn9} l=0.15 m={m_xn9}
-XP6 SUM keep_sum VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp6} l=0.15 m={m_xp6}
+XP6 SUM keep_sum VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp6} l={l_xp6} m={m_xp6}
 XN10 sum_n SUM VGND VNB sky130_fd_pr__nfet_01v8_lvt w={w_xn10} l=0.15 m={m_xn10}
 XP7 sum_n SUM VPWR VPB sky130_fd_pr__pfet_01v8 w={w_xp7} l=0.15 m={m_xp7}
 .ends

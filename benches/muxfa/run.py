@@ -26,7 +26,6 @@ TEMPERATURES = (-40, 25, 100)
 SIGNED = (("tt", 25), ("ss", -40))
 RESULTS = HERE / "results.txt"
 CORNER_TABLE = HERE / "corners.txt"
-SHARED = ("widths.spice", "muxfa.spice")
 
 # Only a hung ngspice meets this; every window is fixed in simulated time
 HANG_GUARD = 3600
@@ -34,11 +33,11 @@ HANG_GUARD = 3600
 # Length of one chain phase in seconds, fixed per corner. A chain that has not
 # settled by the end of its phase fails, and the phase is never stretched.
 PHASE = {
-    ("tt", -40): 2e-3, ("tt", 25): 200e-6, ("tt", 100): 50e-6,
-    ("ss", -40): 100e-3, ("ss", 25): 10e-3, ("ss", 100): 1e-3,
-    ("ff", -40): 200e-6, ("ff", 25): 20e-6, ("ff", 100): 5e-6,
+    ("tt", -40): 10e-3, ("tt", 25): 200e-6, ("tt", 100): 50e-6,
+    ("ss", -40): 100e-3, ("ss", 25): 5e-3, ("ss", 100): 1e-3,
+    ("ff", -40): 2e-3, ("ff", 25): 100e-6, ("ff", 100): 20e-6,
     ("sf", -40): 20e-3, ("sf", 25): 1e-3, ("sf", 100): 200e-6,
-    ("fs", -40): 2e-3, ("fs", 25): 200e-6, ("fs", 100): 50e-6,
+    ("fs", -40): 100e-3, ("fs", 25): 10e-3, ("fs", 100): 2e-3,
 }
 STEPS_PER_PHASE = 10000
 CHAINS = [(launch, abit) for launch in ("nand2", "buf2") for abit in (0, 1)]
@@ -57,6 +56,29 @@ def set_params(text, values, where):
             raise waves.WaveError(f"{where}: .param {name} found {len(hits)} times")
         text = pattern.sub(lambda match: f"{match.group(1)}{name}={value}", text)
     return text
+
+
+def read_params(path):
+    """Every name=number of the .param lines in a file."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=([0-9.eE+-]+)", line):
+                values[name.lower()] = float(value)
+    return values
+
+
+def schematic_differences(widths=None):
+    """Devices whose width in cells/ul12_muxfa_1.spice differs from the bench's fingers."""
+    values = read_params(HERE / "widths.spice") | {name: float(value) for name, value in (widths or {}).items()}
+    text = (ROOT / "cells" / "ul12_muxfa_1.spice").read_text()
+    found = []
+    for name, width in re.findall(r"^(X[NP]\d+) .*?\bw=([0-9.]+)", text, flags=re.M):
+        key = name.lower()
+        fingers, finger = values[f"m_{key}"], values[f"w_{key}"]
+        if abs(fingers * finger - float(width)) > 1e-6 or fingers != 1:
+            found.append(f"{name} {float(width):.2f} against {fingers:g} x {finger:.2f}")
+    return found
 
 
 def prepare(deck, process, temperature, folder, params, widths, options):
@@ -125,7 +147,8 @@ def judge(job, folder):
     if rule == "cascade":
         return waves.cascade_cases(folder / "cascade.dat")
     if rule == "hand":
-        return waves.hand_ratio(folder / "hand.dat")
+        widths = read_params(folder / "widths.spice")
+        return waves.hand_ratio(folder / "hand.dat", widths["w_xn5"] * widths["m_xn5"], widths["w_xp4"] * widths["m_xp4"])
     found = waves.chain_cases(folder / "chain.dat", job["phase"], job["variant"].startswith("buf2"))
     for item in found:
         item["case"] = f"{job['variant']} {item['case']}"
@@ -180,6 +203,10 @@ def main(argv=None):
     except sizing.BenchError as error:
         print(f"muxfa: {error}", file=sys.stderr)
         return 1
+
+    differences = schematic_differences(widths)
+    if differences:
+        print(f"muxfa: cells/ul12_muxfa_1.spice differs from these widths: {', '.join(differences)}", flush=True)
 
     jobs = jobs_for([rule for rule in rules if rule != "hand"], corners)
     if "hand" in rules:

@@ -216,20 +216,22 @@ def cascade_cases(path):
     return found
 
 
-def hand_ratio(path):
-    """XN5 and XP4 alone at the switching point of XN7 and XP5 alone."""
+def hand_ratio(path, pass_width, keeper_width):
+    """XN5 against XP4 from the currents of 1 um devices, scaled by width, at the switching point of XN7 and XP5."""
+    if pass_width <= 0 or keeper_width <= 0:
+        raise WaveError(f"widths {pass_width:g} um and {keeper_width:g} um are not both positive")
     table = read_wrdata(path, ["v(sweep)", "v(inv_out)", "i(vpass)", "i(vkeep)"], scale_end=VDD)
     v = table["v(sweep)"]
     switch = switching_point(v, table["v(inv_out)"])
-    pass_current = interpolate(v, table["i(vpass)"], switch)
-    keeper_current = interpolate(v, table["i(vkeep)"], switch)
+    pass_current = interpolate(v, table["i(vpass)"], switch) * pass_width
+    keeper_current = interpolate(v, table["i(vkeep)"], switch) * keeper_width
     if pass_current <= 0 or keeper_current <= 0:
         raise WaveError(f"device currents {pass_current:g} A and {keeper_current:g} A are not both positive")
     ratio = pass_current / keeper_current
     return [{"rule": "hand", "case": "carry_a", "holds": True, "switch": switch, "pass_current": pass_current,
              "keeper_current": keeper_current, "ratio": ratio,
-             "text": f"XN5 {pass_current * 1e9:.4g} nA, XP4 {keeper_current * 1e9:.4g} nA at {switch * 1e3:.1f} mV, "
-                     f"ratio {ratio:.4g}"}]
+             "text": f"XN5 {pass_current * 1e9:.4g} nA, XP4 {keeper_current * 1e9:.4g} nA at {switch * 1e3:.1f} mV "
+                     f"from 1 um devices, ratio {ratio:.4g}"}]
 
 
 def chain_cases(path, phase, input_rises_with_cin):

@@ -11,13 +11,13 @@
 .param w_xn1=1.10 m_xn1=1 w_xp1=0.42 m_xp1=1
 
 * xor multiplexer
-.param w_xn2=0.60 m_xn2=1 w_xn3=0.60 m_xn3=1 w_xp2=0.42 m_xp2=1 l_xp2=0.15
-.param w_xn4=0.84 m_xn4=1 w_xp3=0.42 m_xp3=1
+.param w_xn2=0.84 m_xn2=1 w_xn3=0.84 m_xn3=1 w_xp2=0.42 m_xp2=1 l_xp2=0.15
+.param w_xn4=1.20 m_xn4=1 w_xp3=0.42 m_xp3=1
 
 * carry multiplexer
 .param w_xn5=1.20 m_xn5=4 w_xn6=1.20 m_xn6=5 w_xp4=0.42 m_xp4=1 l_xp4=0.15
 .param w_xn7=1.20 m_xn7=3 w_xp5=0.42 m_xp5=1
 
 * sum multiplexer
-.param w_xn8=0.60 m_xn8=1 w_xn9=0.60 m_xn9=1 w_xp6=0.42 m_xp6=1 l_xp6=0.15
-.param w_xn10=0.84 m_xn10=1 w_xp7=0.42 m_xp7=1
+.param w_xn8=0.84 m_xn8=1 w_xn9=0.84 m_xn9=1 w_xp6=0.42 m_xp6=1 l_xp6=0.15
+.param w_xn10=1.20 m_xn10=1 w_xp7=0.42 m_xp7=1

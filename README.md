@@ -32,6 +32,10 @@ change, and `make sizing` reruns the ngspice benches that sized the logic cells 
 ul12_inv_1 and fails unless `signoff/ul12.toml` states the value that it
 chooses (design review R3).
 
+`make muxfa` runs the ul12_muxfa_1 sizing benches at tt and ss on the chosen
+widths and prints each rule's margin, and `make corners` runs them over five
+process sections and three temperatures (see `doc/muxfa_sizing.rst`).
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool and is required. Its last line is its
