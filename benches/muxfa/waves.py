@@ -205,12 +205,12 @@ def restore_cases(path):
 
 
 def cascade_cases(path):
-    table = read_wrdata(path, ["v(sweep)", "v(inv_out)", "i(vforce_cin)", "i(vforce_a)"], scale_end=VDD)
+    table = read_wrdata(path, ["v(sweep)", "v(inv_out)", "i(vforce_cin)", "i(vforce_a)", "i(vforce_chain)"], scale_end=VDD)
     found = []
-    for case, device in (("cin", "XN6"), ("a", "XN5")):
+    for case, device, loads in (("cin", "XN6", "three"), ("a", "XN5", "three"), ("chain", "XN6", "fifteen")):
         result = restore(table["v(sweep)"], table["v(inv_out)"], table[f"i(vforce_{case})"])
         result |= {"rule": "cascade", "case": f"carry_{case}",
-                   "text": f"{device} loaded by three adders gives {result['level'] * 1e3:6.1f} mV, "
+                   "text": f"{device} loaded by {loads} adders gives {result['level'] * 1e3:6.1f} mV, "
                            f"switch {result['switch'] * 1e3:6.1f} mV, margin {result['margin'] * 1e3:6.1f} mV"}
         found.append(result)
     return found

@@ -15,7 +15,7 @@
 .param w_xn4=1.20 m_xn4=1 w_xp3=0.42 m_xp3=1
 
 * carry multiplexer
-.param w_xn5=1.20 m_xn5=4 w_xn6=1.20 m_xn6=5 w_xp4=0.42 m_xp4=1 l_xp4=0.15
+.param w_xn5=1.20 m_xn5=3 w_xn6=1.20 m_xn6=4 w_xp4=0.42 m_xp4=1 l_xp4=0.15
 .param w_xn7=1.20 m_xn7=3 w_xp5=0.42 m_xp5=1
 
 * sum multiplexer
