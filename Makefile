@@ -52,7 +52,7 @@ muxfa: setup
 
 # The same rules over five process sections and three temperatures, outside CI
 corners: setup
-	@$(call timed,$(PY) benches/muxfa/run.py --corners all --rules fight,restore,cascade,chain --write)
+	@$(call timed,$(PY) benches/muxfa/run.py --corners all --write)
 
 clean:
 	rm -rf build

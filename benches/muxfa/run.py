@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -215,10 +216,13 @@ def main(argv=None):
     if widths:
         print(f"muxfa: widths changed: {' '.join(f'{k}={v}' for k, v in widths.items())}", flush=True)
 
+    printing = threading.Lock()
+
     def work(job):
         found, error = run_job(job, args.build, widths, options, args.ngspice)
         label = f"{job['rule']} {job['variant']} {job['process']} {job['temperature']} C".replace("  ", " ")
-        print(f"  {'done' if error is None else 'FAIL'} {label}", flush=True)
+        with printing:
+            print(f"  {'done' if error is None else 'FAIL'} {label}", flush=True)
         return job, found, error
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
