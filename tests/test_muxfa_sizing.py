@@ -273,3 +273,14 @@ def test_hand_check_agrees():
     found = run.sizing.parse_results(results, ["hand_ratio", "bench_ratio", "hand_switch", "bench_switch"])
     assert found["hand_switch"] == pytest.approx(found["bench_switch"], abs=1e-3)
     assert found["bench_ratio"] == pytest.approx(found["hand_ratio"], rel=HAND_TOLERANCE)
+
+
+def test_schematic_differences_named(tmp_path):
+    print("runner: devices whose schematic width differs from the bench's fingers are named")
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt c A Y\nXN6 y a b 0 sky130_fd_pr__nfet_01v8_lvt w=3.60 l=0.15\n"
+                         "XP4 y k v v sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")
+    same = {"w_xn6": "3.6", "m_xn6": "1", "w_xp4": "0.42", "m_xp4": "1"}
+    assert run.schematic_differences(same, schematic) == []
+    assert run.schematic_differences(same | {"w_xn6": "1.2", "m_xn6": "3"}, schematic) == ["XN6 3.60 against 3 x 1.20"]
+    assert run.schematic_differences(same | {"w_xp4": "0.5"}, schematic) == ["XP4 0.42 against 1 x 0.50"]

@@ -69,10 +69,10 @@ def read_params(path):
     return values
 
 
-def schematic_differences(widths=None):
-    """Devices whose width in cells/ul12_muxfa_1.spice differs from the bench's fingers."""
+def schematic_differences(widths=None, schematic=ROOT / "cells" / "ul12_muxfa_1.spice"):
+    """Devices whose width in the cell's schematic differs from the bench's fingers."""
     values = read_params(HERE / "widths.spice") | {name: float(value) for name, value in (widths or {}).items()}
-    text = (ROOT / "cells" / "ul12_muxfa_1.spice").read_text()
+    text = Path(schematic).read_text()
     found = []
     for name, width in re.findall(r"^(X[NP]\d+) .*?\bw=([0-9.]+)", text, flags=re.M):
         key = name.lower()
