@@ -143,8 +143,8 @@ either width alone, so XN5 grows with XN6. With three fingers the margin is
 XN7 sets the carry switching point. Three fingers put it at 221.8 mV at
 ss -40 C. With two fingers it is 228.1 mV, and the loaded cascade from A
 misses with 25.4 mV (``benches/muxfa/run.py --rules cascade --corner ss:-40
---set m_xn7=2``). A lower switching
-point makes the falling carry harder, which the chain at tt 25 C covers.
+--set m_xn7=2``). A lower switching point makes the falling carry harder,
+which the chain at tt 25 C covers.
 
 XN2, XN3, XN8 and XN9 are equal pairs, so their node rests where one on device
 meets one equal off device. That level rises with width in these models: at
@@ -164,9 +164,9 @@ models allow. A wider keeper only makes the falling fight harder.
 The input inverters set no rule here and were not varied.
 
 The launch cells need no change with XN6 at four fingers. The chain completes
-from the committed ul12_nand2_1 and ul12_buf_2 at both corners. The NAND launch falls about
-2.5 times slower, because its two series nfets add to the chain's pull-down
-path.
+from the committed ul12_nand2_1 and ul12_buf_2 at both corners. The NAND
+launch falls about 2.5 times slower, because its two series nfets add to the
+chain's pull-down path.
 
 Rules and benches
 -----------------
@@ -345,9 +345,9 @@ at 0.5 V and its source at 0 V, and a pfet_01v8 with its gate at 0 V and its
 source at 0.5 V, each with its drain at the switching point of XN7 and XP5
 alone (235.0 mV). The nfet gives 95.0 nA per um and the pfet 30.3 nA per um,
 so 3.60 um against 0.42 um gives 342.1 nA against 12.73 nA, a ratio of 26.9.
-The fight bench gives 23.5. The hand figure is 14 % high because a narrow
-pfet carries more current per um than a 1 um one and 1.20 um nfet fingers
-less than 1 um times their width would suggest. ``tests/test_muxfa_sizing.py``
+The fight bench gives 23.5. The hand figure is 14 % high because the
+0.42 um keeper carries more current per um than a 1 um pfet, which outweighs
+the smaller gain of the 1.20 um nfet fingers over a 1 um nfet. ``tests/test_muxfa_sizing.py``
 requires the two to agree within 25 %, which catches a factor of 2 in either
 direction. The figures are in ``benches/muxfa/results.txt``, which
 ``make muxfa`` writes.
