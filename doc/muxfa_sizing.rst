@@ -526,10 +526,12 @@ Running the study
 
 ``make muxfa`` runs every rule at tt 25 C and ss -40 C on the widths in
 ``widths.spice``, prints each case's margin and verdict, and rewrites
-``benches/muxfa/results.txt``. It takes about seven minutes with five
-ngspice runs at a time. ``make corners`` runs the same benches at tt, ss, ff,
-sf and fs, each at -40 C, 25 C and 100 C, prints the map above and rewrites
-``benches/muxfa/corners.txt``. It is not part of CI.
+``benches/muxfa/results.txt``. It took about eight minutes on this machine
+with five ngspice runs at a time. ``make corners`` runs the same benches at
+tt, ss, ff, sf and fs, each at -40 C, 25 C and 100 C, prints the map above and
+rewrites ``benches/muxfa/corners.txt``. It took about 45 minutes and is not
+part of CI. Both exit with an error while any case fails, and on these widths
+the fifteen-adder case at ss -40 C always does.
 
 To try other widths, run the runner with ``--set``, for example::
 
