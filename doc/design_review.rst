@@ -146,10 +146,12 @@ current to eight digits.
 Second review
 -------------
 
-These cases were raised by reading the plan, with nothing simulated. Each one
-was then run as the shortest deck that decides it: one block, one corner,
+These cases were raised by reading the plan, with nothing simulated, except
+S6, which was raised when the extracted ul12_muxfa_1 rested far above its
+schematic at ss -40 C. Each one was then run as the shortest deck that decides it: one block, one corner,
 schematic level, hand-written netlists in ``benches/review``. Every deck runs
-with the [spice] options of ``signoff/ul12.toml`` (gmin = 2e-18 S), which
+with the [spice] options of ``signoff/ul12.toml`` (gmin = 2e-18 S and
+chgtol = 1e-20 C), which
 ``run.sh`` writes into each run folder as ``options.spice``. The multiplexer
 in S1, S2 and S5 has the review's minimum sizes: 0.42 um pass devices, a
 0.42 um keeper and a 0.42/0.84 um restoring inverter. Drivers and loads are
@@ -230,7 +232,22 @@ ul12_inv_1 at the widths of its schematic. Its select H is held high
      - A [[spec]] row requires the delivered level with the keeper disabled
        to exceed the switching point by at least 30 mV, at tt and ss. The
        rising-restore bench is ``benches/muxfa/restore.sp`` (``make muxfa``).
-       Not built yet: that row.
+       On the extracted cell the rows ``restore_carry``, ``restore_xor`` and
+       ``restore_sum`` of the [[bench]] ``restore``
+       (``benches/restore/margin.py``) require at least 30 mV at tt and ss.
+   * - S6
+     - Schematic netlists carry no junction areas, so BSIM4 gives every
+       source and drain its default saturation current of 1e-14 A.
+     - ``s6_junction_areas.sp``, ss, -40 C. A 1.2 um nfet with drain and
+       source reverse-biased at 0.3 V leaks 2.0e-14 A without ad, as, pd and
+       ps, and 1.7e-18 A with the areas that Magic extracts. A pass node
+       (0.84 um on, 0.84 um off to ground, keeper off, 1.2/0.42 um inverter)
+       rests at 0.300 V without areas and at 0.412 V with them.
+     - holds
+     - Pass nodes at ss -40 C are judged on the extracted cells (the chain
+       and restoring-margin rows) or on study netlists that carry the drawn
+       areas (``benches/muxfa``). The schematic figures of R2, S1 and S5 were
+       taken without areas, so their ss levels and times are pessimistic.
 
 Note that in S1 the driven pin is still at 12 mV when COUT crosses 50 %,
 because the driver's nfet is in series with the pass device against the

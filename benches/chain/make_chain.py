@@ -68,8 +68,15 @@ def deck(a, b):
         "  tran $&step $&stop 0 $&step",
         "  let settled = 1",
     ]
+    # The operating point may come from ngspice's transient fallback, so a chain that
+    # did not start high is an error, never a fall to be timed
     for chain, net in last.items():
         lines += [
+            f"  meas tran start_{chain} find v({net}) at=1n",
+            f"  if start_{chain} lt high",
+            f"    echo chain error: stage {STAGES} of the {chain} chain starts at $&start_{chain} V, not high",
+            "    quit 1",
+            "  end",
             f"  meas tran low_{chain} find v({net}) at=$&before",
             f"  meas tran high_{chain} find v({net}) at=$&end",
             f"  if low_{chain} gt low",
