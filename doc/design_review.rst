@@ -38,9 +38,11 @@ repository. The others name the part that will cover them.
        and ss. A [[spec]] row for each edge and corner requires stage 16 to
        settle within 10 % of its rail.
      - The study's chain bench, ``benches/muxfa/chain_nand2.sp`` and
-       ``chain_buf2.sp`` (``make muxfa``, see ``doc/muxfa_sizing.rst``). Not
-       built yet: the chain [[bench]] and its [[spec]] rows in the sign-off
-       configuration.
+       ``chain_buf2.sp`` (``make muxfa``, see ``doc/muxfa_sizing.rst``), and on
+       the extracted cells the [[bench]] entries ``chain_a0`` and ``chain_a1``
+       (``benches/chain``) with a [[spec]] row for each launch cell, edge, A
+       and corner (``doc/muxfa_chain.rst``). XN6 is four fingers of 1.20 um
+       and the launch cells are unchanged.
    * - R2
      - A rising data input of a minimum multiplexer at ss and -40 C leaves the
        pass node near 0.2 V, below the restoring inverter's switching point,
@@ -50,8 +52,9 @@ repository. The others name the part that will cover them.
        switching point by 30 mV, with the inverter skewed towards its nfet.
        Pass width and skew are chosen together with R1.
      - The study's rising-restore, loaded-cascade and chain benches in
-       ``benches/muxfa`` (``make muxfa``, see ``doc/muxfa_sizing.rst``). Not
-       built yet: their [[spec]] rows (see S5 for the margin row).
+       ``benches/muxfa`` (``make muxfa``, see ``doc/muxfa_sizing.rst``), and on
+       the extracted cells the rise rows of ``chain_a0`` and ``chain_a1`` and
+       the restoring-margin rows of S5 (``doc/muxfa_chain.rst``).
    * - R3
      - The default gmin of 1e-12 S holds a slow pass node near 0.2 V at ss and
        -40 C, and its current (2.8 pA against 3.6 fA) outweighs the switching
@@ -94,8 +97,9 @@ repository. The others name the part that will cover them.
      - medium
      - ``make views`` runs the generators alone and is the build of each
        fault.
-     - ``make views``. Not built yet: the [[fault]] entries of
-       the MUXFA and ERMUX issues.
+     - ``make views``, the build of the [[fault]] ``muxfa_cut_h_n``, which
+       lvs of ul12_muxfa_1 catches. Not built yet: the fault of the ERMUX
+       issue.
    * - R7
      - In ul12_fa10_1 CIN reaches COUT through one unrestored nfet. COUT never
        reaches 80 % at tt, and at ss and -40 C it stays below 0.25 V.
