@@ -50,8 +50,8 @@ Xchain14 0 vpwr node_chain13 node_chain14 sum_chain14 h_chain14 h_n_chain14 cout
 Xchain15 0 vpwr node_chain14 node_chain15 sum_chain15 h_chain15 h_n_chain15 cout_n_chain15 sum_n_chain15 h_n_chain15 vpwr sum_n_chain15 vpwr 0 vpwr 0 muxfa_core
 
 * carry inverter alone, for its switching point
-Xinvn inv_out sweep 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn7} l=0.15 m={m_xn7}
-Xinvp inv_out sweep vpwr vpwr sky130_fd_pr__pfet_01v8 w={w_xp5} l=0.15 m={m_xp5}
+Xinvn inv_out sweep 0 0 sky130_fd_pr__nfet_01v8_lvt w={w_xn7} l=0.15 m={m_xn7} ad={jarea(w_xn7, m_xn7, ed_xn7)} pd={jperim(w_xn7, m_xn7, ed_xn7)} as={jarea(w_xn7, m_xn7, es_xn7)} ps={jperim(w_xn7, m_xn7, es_xn7)}
+Xinvp inv_out sweep vpwr vpwr sky130_fd_pr__pfet_01v8 w={w_xp5} l=0.15 m={m_xp5} ad={jarea(w_xp5, m_xp5, ed_xp5)} pd={jperim(w_xp5, m_xp5, ed_xp5)} as={jarea(w_xp5, m_xp5, es_xp5)} ps={jperim(w_xp5, m_xp5, es_xp5)}
 
 .control
 set num_threads=1

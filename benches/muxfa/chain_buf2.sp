@@ -6,8 +6,7 @@ ul12_muxfa_1 carry chain: 16 adders with A != B, launched from ul12_buf_2
 .include options.spice
 .include widths.spice
 .include muxfa.spice
-.include ../../cells/ul12_buf_2.spice
-.include ../../cells/ul12_inv_1.spice
+.include launch.spice
 
 .param vdd=0.5
 * A = abit and B = !abit in every stage
