@@ -282,5 +282,69 @@ def test_schematic_differences_named(tmp_path):
                          "XP4 y k v v sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")
     same = {"w_xn6": "3.6", "m_xn6": "1", "w_xp4": "0.42", "m_xp4": "1"}
     assert run.schematic_differences(same, schematic) == []
-    assert run.schematic_differences(same | {"w_xn6": "1.2", "m_xn6": "3"}, schematic) == ["XN6 3.60 against 3 x 1.20"]
-    assert run.schematic_differences(same | {"w_xp4": "0.5"}, schematic) == ["XP4 0.42 against 1 x 0.50"]
+    assert run.schematic_differences(same | {"w_xn6": "1.2", "m_xn6": "3"}, schematic) == ["XN6 1 x 3.60 against 3 x 1.20"]
+    assert run.schematic_differences(same | {"w_xp4": "0.5"}, schematic) == ["XP4 1 x 0.42 against 1 x 0.50"]
+
+
+def test_schematic_fingers_read(tmp_path):
+    print("runner: a schematic that states fingers with m= matches the bench's fingers")
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt c A Y\nXN6 y a b 0 sky130_fd_pr__nfet_01v8_lvt w=1.20 l=0.15 m=4\n.ends\n")
+    assert run.schematic_differences({"w_xn6": "1.2", "m_xn6": "4"}, schematic) == []
+    assert run.schematic_differences({"w_xn6": "1.2", "m_xn6": "3"}, schematic) == ["XN6 4 x 1.20 against 3 x 1.20"]
+    assert run.schematic_differences({"w_xn6": "4.8", "m_xn6": "1"}, schematic) == ["XN6 4 x 1.20 against 1 x 4.80"]
+
+
+def test_committed_schematic_matches_widths():
+    print("schematic: cells/ul12_muxfa_1.spice draws the study's widths and fingers")
+    assert run.schematic_differences() == []
+
+
+# Junction areas
+
+def test_every_study_device_has_junctions():
+    netlists = run.study_netlists()
+    print(f"junctions: every device of {len(netlists)} study netlists states ad, as, pd and ps")
+    assert {path.name for path in netlists} >= {"muxfa.spice", "launch.spice", "fight.sp", "restore.sp", "cascade.sp",
+                                               "hand.sp", "chain_nand2.sp", "chain_buf2.sp"}
+    for path in netlists:
+        assert run.devices_without_junctions(path.read_text()) == [], path.name
+
+
+@pytest.mark.parametrize("line, missing", [
+    ("XN0 y a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.29 pd=2.73 as=0.15 ps=1.38", []),
+    ("XN0 y a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15\n+ ad=0.29 pd=2.73 as=0.15 ps=1.38", []),
+    ("XN0 y a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15", ["XN0"]),
+    ("XN0 y a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.29 pd=2.73 as=0.15", ["XN0"]),
+    ("XP0 y a v v sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 ps=0.7", ["XP0"]),
+    ("Xs1 a b c d e v 0 v 0 muxfa", []),
+])
+def test_device_without_junctions_named(line, missing):
+    print(f"junctions: {line.splitlines()[0][:40]}... lacks {missing or 'nothing'}")
+    assert run.devices_without_junctions(f"title\n{line}\n.end\n") == missing
+
+
+def test_junction_rule_matches_extraction():
+    print("junctions: the rule gives Magic's figures for an end and a shared diffusion of a 1.2 um finger")
+    text = (MUXFA / "muxfa.spice").read_text()
+    lengths = {name: float(value) for name, value in re.findall(r"\b(l_end|l_shared)=([0-9.]+)", text)}
+    width = 1.2
+    assert width * lengths["l_end"] == pytest.approx(0.318)
+    assert 2 * (width + lengths["l_end"]) == pytest.approx(2.93)
+    assert width * lengths["l_shared"] == pytest.approx(0.168)
+    assert width + 2 * lengths["l_shared"] == pytest.approx(1.48)
+
+
+def test_launch_copies_match_cells():
+    print("launch: the chain's copies of the launch and load cells match cells/")
+    copies = (MUXFA / "launch.spice").read_text()
+    for cell in ("ul12_nand2_1", "ul12_inv_1", "ul12_buf_2"):
+        def devices(text):
+            body = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", text, flags=re.M | re.S)
+            found = {}
+            for line in body.group(2).splitlines():
+                words = line.split()
+                if words and words[0][0] == "X":
+                    found[words[0]] = (tuple(words[1:6]), re.search(r"\bw=(\S+)", line).group(1))
+            return body.group(1).split(), found
+        assert devices(copies) == devices((ROOT / "cells" / f"{cell}.spice").read_text()), cell

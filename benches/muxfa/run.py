@@ -27,6 +27,7 @@ TEMPERATURES = (-40, 25, 100)
 SIGNED = (("tt", 25), ("ss", -40))
 RESULTS = HERE / "results.txt"
 CORNER_TABLE = HERE / "corners.txt"
+NETLISTS = ("muxfa.spice", "launch.spice")
 
 # Only a hung ngspice meets this; every window is fixed in simulated time
 HANG_GUARD = 3600
@@ -74,12 +75,46 @@ def schematic_differences(widths=None, schematic=ROOT / "cells" / "ul12_muxfa_1.
     values = read_params(HERE / "widths.spice") | {name: float(value) for name, value in (widths or {}).items()}
     text = Path(schematic).read_text()
     found = []
-    for name, width in re.findall(r"^(X[NP]\d+) .*?\bw=([0-9.]+)", text, flags=re.M):
+    for line in re.findall(r"^X[NP]\d+ .*$", text, flags=re.M):
+        name = line.split()[0]
+        width = re.search(r"\bw=([0-9.]+)", line)
+        count = re.search(r"\bm=(\d+)", line)
+        if width is None:
+            raise waves.WaveError(f"{schematic}: {name} states no width")
+        drawn = (int(count.group(1)) if count else 1, float(width.group(1)))
         key = name.lower()
         fingers, finger = values[f"m_{key}"], values[f"w_{key}"]
-        if abs(fingers * finger - float(width)) > 1e-6 or fingers != 1:
-            found.append(f"{name} {float(width):.2f} against {fingers:g} x {finger:.2f}")
+        if drawn[0] != fingers or abs(drawn[1] - finger) > 1e-6:
+            found.append(f"{name} {drawn[0]} x {drawn[1]:.2f} against {fingers:g} x {finger:.2f}")
     return found
+
+
+def joined_lines(text):
+    """Lines of a netlist with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def devices_without_junctions(text):
+    """Names of the sky130 devices in a netlist that lack any of ad, as, pd and ps."""
+    missing = []
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0][0] not in "XxMm" or not any(word.lower().startswith("sky130_fd_pr__") for word in words):
+            continue
+        stated = {word.split("=")[0].lower() for word in words if "=" in word}
+        if not {"ad", "as", "pd", "ps"} <= stated:
+            missing.append(words[0])
+    return missing
+
+
+def study_netlists():
+    return [HERE / name for name in NETLISTS] + sorted(HERE.glob("*.sp"))
 
 
 def prepare(deck, process, temperature, folder, params, widths, options):
@@ -103,7 +138,8 @@ def prepare(deck, process, temperature, folder, params, widths, options):
     # Write the options and the widths of this run
     (folder / "options.spice").write_text(f".option {options}\n")
     (folder / "widths.spice").write_text(set_params((HERE / "widths.spice").read_text(), widths, "widths.spice"))
-    shutil.copyfile(HERE / "muxfa.spice", folder / "muxfa.spice")
+    for name in NETLISTS:
+        shutil.copyfile(HERE / name, folder / name)
 
 
 def simulate(folder, ngspice):
@@ -205,6 +241,13 @@ def main(argv=None):
         print(f"muxfa: {error}", file=sys.stderr)
         return 1
 
+    # Refuse a netlist whose devices lack junction areas
+    for path in study_netlists():
+        missing = devices_without_junctions(path.read_text())
+        if missing:
+            print(f"muxfa: {path.name}: no ad, as, pd or ps on {', '.join(missing)}", file=sys.stderr)
+            return 1
+
     differences = schematic_differences(widths)
     if differences:
         print(f"muxfa: cells/ul12_muxfa_1.spice differs from these widths: {', '.join(differences)}", flush=True)
@@ -212,17 +255,29 @@ def main(argv=None):
     jobs = jobs_for([rule for rule in rules if rule != "hand"], corners)
     if "hand" in rules:
         jobs.append({"rule": "hand", "deck": "hand", "variant": "", "process": "tt", "temperature": 25, "params": {}})
+
+    # Start the short sweeps ahead of the chains, so that a stopped run has them all
+    jobs.sort(key=lambda job: job["rule"] == "chain")
     print(f"muxfa: {len(jobs)} ngspice runs in {args.build}, {args.jobs} at a time, options {options}", flush=True)
     if widths:
         print(f"muxfa: widths changed: {' '.join(f'{k}={v}' for k, v in widths.items())}", flush=True)
 
+    target = RESULTS if args.corners == "signed" and not args.corner else CORNER_TABLE
     printing = threading.Lock()
+    finished = []
 
     def work(job):
         found, error = run_job(job, args.build, widths, options, args.ngspice)
         label = f"{job['rule']} {job['variant']} {job['process']} {job['temperature']} C".replace("  ", " ")
         with printing:
             print(f"  {'done' if error is None else 'FAIL'} {label}", flush=True)
+            finished.append((job, found, error))
+
+            # Keep what has finished, so that a stopped run leaves it behind
+            if args.write and len(finished) < len(jobs):
+                partial = report(finished, corners)
+                note = f"# Incomplete: {len(finished)} of {len(jobs)} runs finished, and the rest are missing."
+                write_table(target, [note] + partial)
         return job, found, error
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -239,15 +294,18 @@ def main(argv=None):
         lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
         print("\n".join(lines[-len(figures) - 1:]))
     if args.write:
-        target = RESULTS if args.corners == "signed" and not args.corner else CORNER_TABLE
-        command = "make muxfa" if target == RESULTS else "make corners"
-        header = [f"# Generated by benches/muxfa/run.py ({command}) from the widths in benches/muxfa/widths.spice.",
-                  "# Do not edit by hand. Levels and margins in mV, times in us.", ""]
-        target.write_text("\n".join(header + lines) + "\n")
+        write_table(target, lines)
         print(f"muxfa: wrote {target.relative_to(ROOT)}")
     holds = not errors and all(all(item["holds"] for item in found) for _, found, _ in outcomes if found)
     print(f"muxfa: {'every rule holds' if holds else 'a rule fails or a run failed'}")
     return 0 if holds else 1
+
+
+def write_table(target, lines):
+    command = "make muxfa" if target == RESULTS else "make corners"
+    header = [f"# Generated by benches/muxfa/run.py ({command}) from the widths in benches/muxfa/widths.spice.",
+              "# Do not edit by hand. Levels and margins in mV, times in us.", ""]
+    target.write_text("\n".join(header + lines) + "\n")
 
 
 def hand_figures(outcomes):
