@@ -6,8 +6,9 @@ devices in all. In each multiplexer two nfet_01v8_lvt pass devices drive a
 node, a pfet_01v8 keeper gated by the inverted output holds it at the rail,
 and a restoring inverter reads it. Three rules set the widths, and each must
 hold at tt 25 C and at ss -40 C, at 0.5 V, with the kit's combined models and
-the [spice] options of ``signoff/ul12.toml`` (gmin 2e-18 S). The benches are
-schematic level, so every delay here is a lower bound for the extracted cell.
+the [spice] options of ``signoff/ul12.toml`` (gmin 2e-18 S, chgtol 1e-20 C).
+The benches are schematic level. Every device carries the junction areas of
+its layout, but no wiring capacitance is included.
 
 Chosen widths
 -------------
@@ -17,146 +18,162 @@ Widths are in um, and every device is 0.15 um long. A width written as
 own device, as the layout draws it, because the combined models do not scale
 with width: with a 0.42 um pfet, an inverter whose nfet is one 3.60 um device
 switches at 212.6 mV at ss -40 C, and one whose nfet is three 1.20 um fingers
-switches at 221.8 mV (``benches/muxfa/run.py --rules restore --set w_xn4=3.6
---set m_xn4=1``, and the same with ``--set w_xn4=1.2 --set m_xn4=3``).
+switches at 222.2 mV (``benches/muxfa/run.py --rules restore --corner ss:-40
+--set w_xn4=3.6 --set m_xn4=1``, and the same with ``--set w_xn4=1.2 --set
+m_xn4=3``).
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - role
-     - chosen
-     - committed schematic
-     - layout room
+     - width
    * - XN0, XN1
      - input inverter nfets
      - 1.10
-     - 1.10
-     - 1 x 1.22
    * - XP0, XP1
      - input inverter pfets
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN2, XN3
      - XOR pass devices
      - 0.84
-     - 0.84
-     - 1 x 1.22
    * - XP2
      - XOR keeper
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN4
      - XOR inverter nfet
      - 1 x 1.20
-     - 3.60
-     - 3 x 1.22
    * - XP3
      - XOR inverter pfet
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN5
      - carry pass device from A
      - 3 x 1.20
-     - 0.42
-     - 1 x 1.22
    * - XN6
      - carry pass device from CIN
      - 4 x 1.20
-     - 3.60
-     - 3 x 1.22
    * - XP4
      - carry keeper
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN7
      - carry inverter nfet
      - 3 x 1.20
-     - 2.40
-     - 2 x 1.22
    * - XP5
      - carry inverter pfet
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN8, XN9
      - sum pass devices
      - 0.84
-     - 0.84
-     - 1 x 1.22
    * - XP6
      - sum keeper
      - 0.42
-     - 0.42
-     - 1 x 1.55
    * - XN10
      - sum inverter nfet
      - 1 x 1.20
-     - 2.40
-     - 2 x 1.22
    * - XP7
      - sum inverter pfet
      - 0.42
-     - 0.42
-     - 1 x 1.55
 
-The study needs a layout change. The carry multiplexer needs ten nfet fingers
-(XN5 3, XN6 4, XN7 3) where the layout has six (1, 3, 2). The XOR and sum
-inverters need one finger each where the layout has three and two, which
-frees three. The carry gains four fingers, three of them taken from those
-inverters, so the cell needs 18 nfet fingers against the 17 of the layout.
-Every pfet stays within its room.
+The layout draws these widths (``doc/muxfa_layout.rst``), and
+``cells/ul12_muxfa_1.spice`` states them with ``m=`` for the fingers. The
+widths of the benches are in ``benches/muxfa/widths.spice``. The runner prints
+every device whose width or finger count in the schematic differs from that
+file.
 
-The widths are in ``benches/muxfa/widths.spice``. The runner prints every
-device whose width in ``cells/ul12_muxfa_1.spice`` differs from that file,
-so you can see when the schematic has caught up.
+Junction areas
+--------------
+
+Every device of the benches carries ad, as, pd and ps as Magic extracts them
+from the layout (``build/extracted/ul12_muxfa_1.spice`` and the extracted
+launch cells). A diffusion at the end of a strip is 0.265 um long and belongs
+to its one finger. A diffusion between two gates is 0.28 um long and is split
+evenly between them, so each finger takes 0.14 um of it. On a finger of
+width w this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - diffusion
+     - area (um2)
+     - perimeter (um)
+   * - end of a strip
+     - 0.265 w
+     - 2 (w + 0.265)
+   * - shared by two gates
+     - 0.14 w
+     - w + 0.28
+
+The rule and the count of end diffusions of every device are set once, in
+``benches/muxfa/muxfa.spice``. The carry strip begins with a COUT drain of XN6
+and ends with an A source of XN5, and every other diffusion in it is shared.
+The chain's launch and load cells are copies of ``cells/ul12_nand2_1.spice``,
+``ul12_inv_1.spice`` and ``ul12_buf_2.spice`` in ``benches/muxfa/launch.spice``
+with the same rule. A few gaps in the layout are wider where a contact or a
+li1 path needs room (the h_n drain of XN4 is 0.39 um long, for example), and
+the rule takes them at the standard lengths, so those areas are up to 1.5
+times low. The runner refuses to start while any device of the study lacks
+one of the four values.
+
+Without areas, BSIM4 gives each source and drain a junction saturation current
+of 1e-14 A at every temperature, which swamps the subthreshold currents at
+ss -40 C. The figures of this study before the areas were added were taken
+that way and were pessimistic at ss -40 C (review case S6,
+``benches/review/s6_junction_areas.sp``). The areas also bring in the junction
+capacitance, so every chain settle time at tt 25 C is now 19 % to 25 % longer than
+before.
 
 Why each width
 --------------
 
 The area of a row cell is set by its fingers, so the least area is the least
 count of fingers that meets the rules. Within one finger the width costs no
-area, and there it is chosen for margin.
+area, and there it is chosen for margin. The layout adds its own limits. XN6
+must have an even count of fingers, XN5 and XN7 odd counts of three or more,
+and XN6 with two fingers leaves CIN with a single usable crossing, which the
+layout's access check refuses (``doc/muxfa_layout.rst``).
 
 XN6 carries a falling CIN through the chain, where stage 16 pulls down through
 16 pass devices in series against one fully-on keeper. At tt 25 C four
-fingers reach stage 16 from both launch cells (the chain rows below). With
-three fingers, which the layout already has, the chain from ul12_buf_2 still
-settles in 9.57 us, but the chain from ul12_nand2_1 stops: its two series
-nfets add to the path that every keeper pulls against
-(``benches/muxfa/run.py --rules chain --corner tt:25 --set m_xn6=3``). So you
-can keep XN6 at three fingers only with a stronger ul12_nand2_1 pull-down,
-which this study did not size. At ss -40 C the keeper is far weaker than the
-lvt nfet, so the fall is easy there.
+fingers reach stage 16 from both launch cells (the chain rows below).
+With three fingers the chain from ul12_buf_2 still settles, in
+11.3 us, but the chain from ul12_nand2_1 stops, as it did before the junction
+areas: its two series nfets add to the path that every keeper pulls against
+(``benches/muxfa/run.py --rules chain --corner tt:25 --set m_xn6=3``). So
+XN6 could keep three fingers only with a stronger ul12_nand2_1 pull-down,
+which this study did not size, and the layout draws even counts only. At
+ss -40 C the keeper is far weaker than the lvt nfet, so the fall is
+easy there.
 
 XN5 passes A when A = B. Its worst case is the loaded cascade with A = B = 1
 and CIN low, where it raises COUT against XN6 and against the three adders
-that COUT drives. The level depends on XN5 against XN6 and the loads, not on
-either width alone, so XN5 grows with XN6. With three fingers the margin is
-31.7 mV at ss -40 C, and with two it misses with 24.6 mV
+that COUT drives. With three fingers the margin is 147.0 mV at ss -40 C.
+With two fingers it still holds with 144.2 mV
 (``benches/muxfa/run.py --rules cascade --corner ss:-40 --set m_xn5=2``).
+Before the junction areas were added, two fingers missed with 24.6 mV
+and three held with 31.7 mV. With the areas this rule no longer sets XN5, and
+three is the least odd count that the layout accepts.
 
-XN7 sets the carry switching point. Three fingers put it at 221.8 mV at
-ss -40 C. With two fingers it is 228.1 mV, and the loaded cascade from A
-misses with 25.4 mV (``benches/muxfa/run.py --rules cascade --corner ss:-40
---set m_xn7=2``). A lower switching point makes the falling carry harder,
-which the chain at tt 25 C covers.
+XN7 sets the carry switching point. Three fingers put it at 222.2 mV at
+ss -40 C. With two fingers it is 228.3 mV, and the loaded cascade from A
+still holds with 140.8 mV (``benches/muxfa/run.py --rules cascade --corner
+ss:-40 --set m_xn7=2``). Before the junction areas, two fingers missed with
+25.4 mV. A lower switching point makes the falling carry harder,
+which the chain at tt 25 C covers. As for XN5, three is the least count
+that the layout accepts.
 
 XN2, XN3, XN8 and XN9 are equal pairs, so their node rests where one on device
-meets one equal off device. That level rises with width in these models: at
-ss -40 C it is 264.8 mV for 0.42 um pairs, 284.9 mV for 0.60 um and
-300.2 mV for 0.84 um (``benches/muxfa/run.py --rules restore --set
-w_xn2=0.42 --set w_xn3=0.42 --set w_xn8=0.42 --set w_xn9=0.42``, and the same
-with 0.6). With one 1.20 um finger in XN4 and XN10, 0.42 um pairs miss with
-26.0 mV, 0.60 um pairs hold with 46.0 mV, and the committed 0.84 um hold with
-61.4 mV, so they stay at 0.84 um in the same finger.
+meets one equal off device. With junction areas that level falls as the pair
+widens: at ss -40 C it is 479.5 mV for 0.42 um pairs, 430.1 mV for 0.60 um and
+412.3 mV for 0.84 um (``benches/muxfa/run.py --rules restore --corner ss:-40
+--set w_xn2=0.42 --set w_xn3=0.42 --set w_xn8=0.42 --set w_xn9=0.42``, and the
+same with 0.6). Without areas it rose with width, and 0.42 um pairs missed
+with 26.0 mV, which is why the study chose 0.84 um. Every width in this range
+now holds the rising restore, so 0.84 um stays as drawn. A narrower pair
+weakens the falling fight, whose ratio is 10.7 at 0.84 um at ss -40 C, and
+it was not run here.
 
 XN4 and XN10 need only one finger, because a 0.84 um pair already clears
-their switching point by 61.4 mV at ss -40 C.
+their switching point by 173.5 mV at ss -40 C.
 
 The keepers and the inverter pfets stay at 0.42 um, the least width that the
 models allow. A wider keeper only makes the falling fight harder.
@@ -164,16 +181,16 @@ models allow. A wider keeper only makes the falling fight harder.
 The input inverters set no rule here and were not varied.
 
 The launch cells need no change with XN6 at four fingers. The chain completes
-from the committed ul12_nand2_1 and ul12_buf_2 at both corners. The NAND
-launch falls about 2.5 times slower, because its two series nfets add to the
-chain's pull-down path.
+from ul12_nand2_1 and ul12_buf_2 at both corners. The NAND launch falls about
+2.5 times slower at tt 25 C, because its two series nfets add to the chain's
+pull-down path.
 
 Rules and benches
 -----------------
 
 Every bench is a plain ngspice deck in ``benches/muxfa``. The widths come from
-``widths.spice`` and the bench's copy of the adder from ``muxfa.spice``. The
-runner writes one folder per run under ``build/muxfa``, with the corner's
+``widths.spice``, the bench's copy of the adder from ``muxfa.spice`` and the
+chain's launch and load cells from ``launch.spice``. The runner writes one folder per run under ``build/muxfa``, with the corner's
 ``.lib`` and ``.temp`` lines, the [spice] options and any width that you set,
 and reads the wrdata files that the deck writes.
 
@@ -210,7 +227,7 @@ and reads the wrdata files that the deck writes.
    * - chain
      - ``chain_nand2.sp``, ``chain_buf2.sp``
      - 16 adders with A != B (A = 0 and A = 1), COUT to CIN, launched from the
-       committed cell
+       copy of ul12_nand2_1 or ul12_buf_2, each SUM loaded by a ul12_inv_1
      - the time from the launch input's 50 % crossing until stage 16 stays
        within 10 % of its rail, and each stage's 50 % delay
      - settles within the corner's window
@@ -235,8 +252,9 @@ running after an hour, and that run fails.
 Margins at tt and ss
 --------------------
 
-These figures are from ``make muxfa`` (``benches/muxfa/results.txt``). Each
-margin is the least over the cases of its rule.
+These figures are from ``make muxfa`` (``benches/muxfa/results.txt``), run
+with four ngspice runs at a time. Each margin is the least over the cases of
+its rule, and every rule holds at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +267,7 @@ margin is the least over the cases of its rule.
    * - falling fight
      - XN5 against XP4 (the least)
      - 232.4 mV, ratio 23.5
-     - 220.9 mV, ratio 55.7
+     - 221.3 mV, ratio 55.7
      - holds
    * - falling fight
      - XN2, XN3, XN8, XN9
@@ -258,46 +276,47 @@ margin is the least over the cases of its rule.
      - holds
    * - rising restore
      - H and SUM (XN2 against XN3, XN8 against XN9)
-     - 231.0 mV
-     - 61.4 mV
+     - 231.4 mV
+     - 173.5 mV
      - holds
    * - rising restore
      - COUT (XN5 against XN6)
-     - 186.4 mV
-     - 76.6 mV
+     - 187.6 mV
+     - 173.0 mV
      - holds
    * - loaded cascade
      - COUT from A (XN5)
-     - 151.1 mV
-     - 31.7 mV
+     - 148.5 mV (see below)
+     - 147.0 mV
      - holds
    * - loaded cascade
      - COUT from CIN (XN6)
-     - 145.5 mV
-     - 38.7 mV
+     - 148.5 mV (see below)
+     - 155.7 mV
      - holds
    * - loaded cascade
      - COUT from CIN, fifteen adders
-     - 145.5 mV
-     - 3.1 mV
-     - misses
+     - 148.5 mV (see below)
+     - 125.5 mV
+     - holds
 
-The node H of the XOR multiplexer, with its equal pass devices, has a margin of
-61.4 mV at ss -40 C (the level is 300.2 mV and the switching point
-238.8 mV). It is not the hardest node. The loaded COUT is, because its
-level is set against the leakage of every adder that it drives.
+At ss -40 C the loaded COUT from CIN rests at 377.8 mV against a switching
+point of 222.2 mV, and H and SUM rest at 412.3 mV against 238.8 mV. The
+fifteen-adder case, which missed with 3.1 mV before the junction areas were
+added, now holds with 125.5 mV. That miss came from the 1e-14 A junction
+currents of the fifteen loads and not from the widths.
 
-The fifteen-adder case misses. When a rising carry enters a 16-stage chain,
-the first node rests 3.1 mV above its switching point with its keeper off,
-so it crosses only because its keeper turns on slowly as the inverter's output
-falls. That is why stage 1 takes more than 5 ms at ss -40 C, about a fifth of
-the whole rise. The rule as stated (three adders) holds, and no width can
-raise this level much, because it is set by XN6 against the off devices of
-fifteen adders. Note that a weaker carry keeper stalls the chain on this node
-(see below).
+At tt 25 C the three cascade cases all report 383.5 mV. That level is a single
+sweep point (0.384 V) where ngspice settled on another solution and the
+forcing current jumped to about +0.1 nA, while its neighbours lie near -4 pA.
+The runner takes the lowest rising crossing, so it reports that point. The
+rest of the sweep puts the levels between 0.392 V and 0.413 V, so 148.5 mV is
+a lower bound on the tt 25 C cascade margins. A run of the same deck with
+reltol 1e-5 did not remove such points. It gave nanoampere noise between
+0.3925 V and 0.3995 V instead, so the deck keeps the sign-off options.
 
 The chain's settle time is the worse of A = 0 and A = 1, which differ by less
-than 3 %. The slowest stage of every fall is stage 16 and of every rise is
+than 2 %. The slowest stage of every fall is stage 16 and of every rise is
 stage 1.
 
 .. list-table::
@@ -311,30 +330,90 @@ stage 1.
      - ss -40 C slowest stage
    * - ul12_nand2_1
      - fall
-     - 15.8 us
-     - 2.42 us
-     - 583 us
-     - 62.1 us
+     - 19.0 us
+     - 2.85 us
+     - 681 us
+     - 71.5 us
    * - ul12_nand2_1
      - rise
-     - 37.9 us
-     - 9.27 us
-     - 24.6 ms
-     - 5.53 ms
+     - 47.5 us
+     - 11.7 us
+     - 16.8 ms
+     - 3.91 ms
    * - ul12_buf_2
      - fall
-     - 6.43 us
-     - 0.836 us
-     - 293 us
-     - 33.1 us
+     - 7.63 us
+     - 0.981 us
+     - 354 us
+     - 38.8 us
    * - ul12_buf_2
      - rise
-     - 37.7 us
-     - 9.50 us
-     - 24.6 ms
-     - 5.54 ms
+     - 47.2 us
+     - 12.0 us
+     - 16.8 ms
+     - 3.93 ms
 
-``benches/muxfa/results.txt`` lists each stage's delay for every run.
+``benches/muxfa/results.txt`` lists each stage's delay for every run. Without
+junction areas the ss -40 C rise took 24.6 ms, and with them it takes 16.8 ms,
+because the junction currents no longer pull the rising nodes down.
+
+Against the extracted cell
+--------------------------
+
+The sign-off's restoring-margin bench (``benches/restore/margin.py``, run by
+``signoff sim signoff/ul12.toml restore``) measures the loaded COUT again, on
+the extracted cell, with COUT driven from CIN into three more adders whose
+carry keepers are off. Its figures below are from that command, run on the
+extraction of the layout that this study describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - figure
+     - this study, ss -40 C
+     - restore bench, ss -40 C
+     - restore bench, tt 25 C
+   * - COUT from CIN, three adders
+     - level
+     - 377.8 mV
+     - 376.5 mV
+     - 412.0 mV
+   * - COUT from CIN, three adders
+     - switching point
+     - 222.2 mV
+     - 222.2 mV
+     - 235.2 mV
+   * - H
+     - level
+     - 412.3 mV
+     - 412.1 mV
+     - 491.0 mV
+   * - H and SUM
+     - switching point
+     - 238.8 mV
+     - 238.8 mV
+     - 259.6 mV
+
+At ss -40 C the loaded COUT agrees within 1.3 mV, and H within 0.2 mV. The
+two benches differ in several ways that could account for the 1.3 mV. The
+study takes every diffusion at one of two lengths, where the extraction gives
+the wider gaps their own areas and adds the wiring. The restore bench holds H
+and H_N at the rails and solves one operating point with the node free, while
+the study leaves H to the cell's own XOR multiplexer and sweeps a source on
+the node. Which of these sets the difference was not examined. At tt 25 C the
+restore bench gives 412.0 mV, where the study's sweep reports 383.5 mV from
+its one stray point. The clean part of that sweep crosses zero at about
+412 mV for COUT from CIN, which agrees with the restore bench.
+
+The chains agree less well. The extracted chains (``signoff sim
+signoff/ul12.toml chain_a0`` and ``chain_a1``) rise at ss -40 C in 19 ms to
+22 ms against the study's 16.8 ms, which fits the wiring capacitance that the
+study lacks. They fall in about 0.3 ms with A low and 3.8 ms with A high,
+against 354 us to 681 us here for either value of A. The study does not show
+the slow fall with A high, and this change did not find out why. The
+extracted decks have no load on SUM and launch from a pulse of their own, so
+the two benches do not measure exactly the same edge.
 
 Hand check
 ----------
@@ -343,7 +422,8 @@ The falling-fight ratio of XN5 against XP4 at tt 25 C is checked against the
 currents of single 1 um devices from ``hand.sp``: an nfet_01v8_lvt with its gate
 at 0.5 V and its source at 0 V, and a pfet_01v8 with its gate at 0 V and its
 source at 0.5 V, each with its drain at the switching point of XN7 and XP5
-alone (235.0 mV). The nfet gives 95.0 nA per um and the pfet 30.3 nA per um,
+alone (235.0 mV). The 1 um devices carry the junctions of one finger of XN5
+and of XP4. The nfet gives 95.0 nA per um and the pfet 30.3 nA per um,
 so 3.60 um against 0.42 um gives 342.1 nA against 12.73 nA, a ratio of 26.9.
 The fight bench gives 23.5. The hand figure is 14 % high because the
 0.42 um keeper carries more current per um than a 1 um pfet, which outweighs
@@ -360,7 +440,8 @@ Longer keepers
 --------------
 
 A longer carry keeper weakens the fight far more than any width does, so two
-such choices were run through the same benches. Both hold every rule at
+such choices were run through the same benches. These runs were made before
+the junction areas were added and were not repeated. Both hold every rule at
 tt 25 C, and at ss -40 C both leave the chain stuck during its first rise, so
 neither edge can be measured. In the 0.18 um run stage 1 stays at 0.225 V,
 3 mV above its switching point, for the whole 100 ms phase.
@@ -384,15 +465,18 @@ neither edge can be measured. In the 0.18 um run stage 1 stays at 0.225 V,
      - fails
      - ``run.py --set l_xp4=0.18 --set m_xn5=3 --set m_xn6=3``
 
-The keeper must stay at 0.15 um, because it is what finishes the rise of a
-node that a long chain holds just above its switching point.
+The keeper was kept at 0.15 um because it finished the rise of a node that a
+long chain held just above its switching point. With junction areas that node
+rests 125.5 mV above it at ss -40 C, so this reason may no longer hold, and a
+longer keeper should be run again before it is ruled out.
 
 Process corners
 ---------------
 
 These figures are from ``make corners`` (``benches/muxfa/corners.txt``), on the
 chosen widths. Each entry names the least margin of the rule at that corner,
-or the cases that fail.
+or the cases that fail. The loaded-cascade rows give the least of the two
+three-adder cases, and the fifteen-adder case has a row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -406,10 +490,10 @@ or the cases that fail.
      - fs
    * - falling fight
      - -40 C
-     - 228.7 mV
-     - 220.9 mV
+     - 228.8 mV
+     - 221.3 mV
      - 226.3 mV
-     - 123.4 mV
+     - 123.5 mV
      - fails, -144.9 mV
    * - falling fight
      - 25 C
@@ -427,111 +511,140 @@ or the cases that fail.
      - fails, -121.9 mV
    * - rising restore
      - -40 C
-     - 108.8 mV
-     - 61.4 mV
-     - 164.2 mV
-     - 256.9 mV
-     - 147.8 mV
+     - 172.2 mV
+     - 173.0 mV
+     - 181.3 mV
+     - 267.7 mV
+     - 149.6 mV
    * - rising restore
      - 25 C
-     - 186.4 mV
-     - 166.2 mV
-     - 209.1 mV
-     - 250.8 mV
+     - 187.6 mV
+     - 170.3 mV
+     - 209.4 mV
+     - 250.9 mV
      - 142.5 mV
    * - rising restore
      - 100 C
-     - 223.4 mV
-     - 202.5 mV
-     - 229.7 mV
-     - 237.3 mV
+     - 222.9 mV
+     - 193.1 mV
+     - 229.6 mV
+     - 237.2 mV
      - 132.6 mV
    * - loaded cascade
      - -40 C
-     - 73.6 mV
-     - 31.7 mV, fifteen adders fail (3.1 mV)
-     - 127.6 mV
-     - 226.3 mV
+     - 145.4 mV
+     - 147.0 mV
+     - 141.0 mV
+     - 246.2 mV
      - fails from A (H is wrong)
    * - loaded cascade
      - 25 C
-     - 145.5 mV
-     - 132.7 mV
-     - 195.4 mV
-     - 225.9 mV
-     - 168.0 mV
+     - 148.5 mV
+     - 142.2 mV
+     - 45.2 mV
+     - 226.1 mV
+     - fails from A (H is wrong)
    * - loaded cascade
      - 100 C
-     - 145.7 mV
-     - 87.8 mV
-     - 226.2 mV
-     - 206.8 mV
+     - 215.5 mV
+     - 180.1 mV
+     - 167.6 mV
+     - 206.2 mV
      - fails from A (H is wrong)
+   * - fifteen adders
+     - -40 C
+     - 128.9 mV
+     - 125.5 mV
+     - 141.0 mV
+     - 223.0 mV
+     - 169.0 mV
+   * - fifteen adders
+     - 25 C
+     - 148.5 mV
+     - 121.0 mV
+     - 124.5 mV
+     - 196.8 mV
+     - 168.1 mV
+   * - fifteen adders
+     - 100 C
+     - 175.5 mV
+     - 194.0 mV
+     - 167.7 mV
+     - 171.1 mV
+     - 164.5 mV
    * - chain
      - -40 C
      - holds
      - holds
-     - holds
-     - holds
-     - fails, stage 1
+     - holds, 2 of 4 runs missing
+     - not run
+     - not run
    * - chain
      - 25 C
      - holds
-     - fails from the NAND, stage 14
-     - holds
-     - holds
-     - fails, stage 1
+     - fails from the NAND
+     - not run
+     - not run
+     - not run
    * - chain
      - 100 C
-     - fails, stage 2 (NAND), 9 (buffer)
-     - fails, stage 2 (NAND), 9 (buffer)
-     - fails, stage 3 (NAND), 9 (buffer)
-     - holds
-     - fails, stage 1
+     - fails from the NAND and the buffer
+     - fails from the NAND and the buffer
+     - not run
+     - not run
+     - not run
 
-The loaded-cascade entries that hold give the least margin of the two
-three-adder cases. A chain entry that fails names the first stage whose COUT
-is still above 0.25 V at the end of the fall, for the worse of A = 0 and
-A = 1. In every failing chain the rise fails too, because it starts from a
-chain that never fell.
+The run of ``make corners`` for this change was stopped after 72 of its 106
+runs, and ``corners.txt`` says so at its top. Every fight, restore and cascade
+run finished. The chain runs are missing at ff -40 C (2 of 4), ff 25 C,
+ff 100 C, sf -40 C, sf 25 C, sf 100 C, fs -40 C, fs 25 C and fs 100 C, so
+those entries say not run.
+
+The chain fails at 100 C in tt and ss from both launch cells, and at
+ss 25 C from the NAND, as it did before the junction areas. At least one stage
+never crosses 0.25 V during the fall, and the rise then starts from a chain
+that never fell, so it fails too. The NAND launch fails sooner than the
+buffer, because its series nfets add to the path that every stage's keeper
+pulls against. The chain was sized at tt 25 C and ss -40 C, so these corners
+are outside its rule. Before the areas, one more finger in each carry pass
+device (XN5 4 x 1.20, XN6 5 x 1.20) cured ss 25 C but not tt 100 C or
+ff 100 C, and that run was not repeated with the areas.
+
+Some cascade figures are set by the same solver effect as at tt 25 C. At
+ff -40 C, ff 25 C, ff 100 C, tt 25 C and in the fifteen-adder case at
+tt 100 C, the lowest rising crossing of the forcing current is one sweep point
+whose current jumped far from both of its neighbours. The runner reports that
+point, so those levels are low and their margins are lower bounds. The 45.2 mV
+at ff 25 C is such a point (273.8 mV from A, where the neighbouring sweep
+puts the level near 353 mV). No case that holds is affected in its verdict.
 
 The fs section defeats the falling fight at every temperature. There the
 pfet_01v8 carries far more current than the nfet_01v8_lvt, so no pass device
 of this cell pulls its node below the switching point against a fully-on
 0.42 um keeper. The pass to keeper current at the switching point is between
-0.11 and 0.93, and the node stays between 0.35 V and 0.50 V. The XOR node H then
-cannot fall, so the adder computes the wrong H, which is why the loaded
-cascade from A fails at fs -40 C and fs 100 C. Its rising rules still hold,
-because the inverters switch above 0.33 V there and the pass devices deliver
-more than 0.49 V. No width within this topology fixes fs, because the
-keeper is already at the least width. A weaker keeper would need a longer
-device, which the ss rise rules out (see Longer keepers).
-
-The falling carry also fails at 100 C in tt, ss and ff. A stalled node rests
-between 0.35 V and 0.41 V, well above its switching point, so this is a
-stall and not a short window. The NAND launch fails sooner than the buffer,
-because its series nfets add to the resistance that every stage's keeper pulls
-against. At ss 25 C only the NAND launch fails. The chain was sized at tt
-25 C and ss -40 C, so these corners are outside its rule.
-
-One more finger in each carry pass device (XN5 4 x 1.20, XN6 5 x 1.20) makes
-the chain hold at ss 25 C from both launch cells, but it still fails at tt
-100 C and ff 100 C from both (``benches/muxfa/run.py --rules chain --corner
-tt:100 --corner ss:25 --corner ff:100 --set m_xn6=5 --set m_xn5=4``). A chain
-that must work at 100 C needs either far wider pass devices or a weaker
-carry keeper, and a weaker keeper stalls the rise at ss -40 C.
+0.11 and 0.93, and the node stays between 0.35 V and 0.50 V. The XOR node H
+then cannot fall, so the adder computes the wrong H, which is why the loaded
+cascade from A fails at every fs temperature (its COUT stays near 0 V). Its
+rising rules still hold, because the inverters switch above 0.33 V there and
+the pass devices deliver more than 0.49 V. No width within this topology fixes
+fs, because the keeper is already at the least width. A weaker keeper would
+need a longer device (see Longer keepers).
 
 Running the study
 -----------------
 
 ``make muxfa`` runs every rule at tt 25 C and ss -40 C on the widths in
 ``widths.spice``, prints each case's margin and verdict, and rewrites
-``benches/muxfa/results.txt``. It took about eight minutes on this machine
-with five ngspice runs at a time. ``make corners`` runs the same benches at
-tt, ss, ff, sf and fs, each at -40 C, 25 C and 100 C, prints the map above and
-rewrites ``benches/muxfa/corners.txt``. It took about 45 minutes and is not
-part of CI. Both exit with an error while any case fails, and on these widths
-the fifteen-adder case at ss -40 C always does.
+``benches/muxfa/results.txt``. It runs five ngspice runs at a time, and with
+``-j 4`` it took 8.4 minutes on this machine. ``make corners`` runs the same
+benches at tt, ss, ff, sf and fs, each at -40 C, 25 C and 100 C, prints the
+map above and rewrites ``benches/muxfa/corners.txt``. It rewrites that file
+as each run finishes, and the file says at its top how many runs are missing
+until all have finished, so a stopped run leaves what it has done. It took
+about 45 minutes before the junction areas were added and is not part of CI.
+The short sweeps run ahead of the chains. Both targets exit with an error
+while any case fails, and ``make corners`` always does on these widths,
+because of fs.
 
 To try other widths, run the runner with ``--set``, for example::
 
