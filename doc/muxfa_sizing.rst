@@ -407,13 +407,15 @@ its one stray point. The clean part of that sweep crosses zero at about
 412 mV for COUT from CIN, which agrees with the restore bench.
 
 The chains agree less well. The extracted chains (``signoff sim
-signoff/ul12.toml chain_a0`` and ``chain_a1``) rise at ss -40 C in 19 ms to
-22 ms against the study's 16.8 ms, which fits the wiring capacitance that the
-study lacks. They fall in about 0.3 ms with A low and 3.8 ms with A high,
-against 354 us to 681 us here for either value of A. The study does not show
-the slow fall with A high, and this change did not find out why. The
-extracted decks have no load on SUM and launch from a pulse of their own, so
-the two benches do not measure exactly the same edge.
+signoff/ul12.toml chain_a0`` and ``chain_a1``, figures in
+``doc/muxfa_chain.rst``) rise at ss -40 C in 14.7 ms to 19.6 ms against the
+study's 16.8 ms, and fall in 0.48 ms to 0.98 ms against 354 us to 681 us
+here. The extracted cells carry wiring capacitance that the study lacks, and
+their decks have no load on SUM and launch from a pulse of their own, so the
+two benches do not measure exactly the same edge. An earlier form of the
+extracted decks, which timed the fall from ngspice's operating point without
+first setting the chain high, gave 3.8 ms with A high. Its start was not a
+settled high state.
 
 Hand check
 ----------
