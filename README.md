@@ -34,7 +34,10 @@ chooses (design review R3).
 
 `make muxfa` runs the ul12_muxfa_1 sizing benches at tt and ss on the chosen
 widths and prints each rule's margin, and `make corners` runs them over five
-process sections and three temperatures (see `doc/muxfa_sizing.rst`).
+process sections and three temperatures (see `doc/muxfa_sizing.rst`). The
+extracted cell is held to the same rules by the sign-off benches `chain_a0`,
+`chain_a1` and `restore` (see `doc/muxfa_chain.rst`). After you edit
+`benches/chain/make_chain.py`, run it to write the chain decks again.
 
 ## Sign-off
 
