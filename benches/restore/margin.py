@@ -185,7 +185,6 @@ def level_circuit():
         carry_in = f"cascade{stage}_cout"
     lines += ["", "* xor and sum nodes high through either pass device"]
     for role in ("xor", "sum"):
-        node, inverse = NODES[role]
         for case, (a, b, carry_in) in CASES[role].items():
             lines.append(instance(case, role, a, b, carry_in, FREE[role]))
     probes = {"level_carry": "cascade1_cout"}
