@@ -1,5 +1,6 @@
 # Generators and their guard
 
+import importlib.util
 import re
 from pathlib import Path
 
@@ -11,6 +12,10 @@ from ulring.tech import Template
 from cases import broken_cell
 
 ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
+sizing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sizing)
+device_lines = sizing.device_lines
 
 
 def test_broken_cell_is_refused(tmp_path, monkeypatch):
@@ -66,22 +71,6 @@ def schematic_devices(text):
     return found
 
 
-def device_lines(text):
-    """Name, drain, gate, source, model, finger width in nm and finger count of every transistor line."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if not re.match(r"X\S", line, re.I) or len(words) < 6 or "fet" not in words[5].lower():
-            continue
-        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        if "w" not in parameters:
-            raise ValueError(f"device line without w: {line}")
-        if not re.fullmatch(r"\d+", parameters.get("m", "1")) or int(parameters.get("m", "1")) < 1:
-            raise ValueError(f"device line with a garbled m: {line}")
-        found.append((words[0], words[1], words[2], words[3], words[5], round(float(parameters["w"]) * 1000), int(parameters.get("m", "1"))))
-    return found
-
-
 @pytest.mark.parametrize("line, fingers", [
     ("XN5 COUT h_n A VNB nfet w=1.20 l=0.15 m=3", [1200] * 3),
     ("XN4 h_n h VGND VNB nfet w=1.20 l=0.15", [1200]),
@@ -101,7 +90,7 @@ def test_schematic_fingers_follow_m(line, fingers):
 ])
 def test_garbled_device_line_is_refused(line):
     print(f"  {line}")
-    with pytest.raises(ValueError, match="device line"):
+    with pytest.raises(sizing.BenchError, match="device line"):
         schematic_devices(line)
 
 

@@ -348,3 +348,11 @@ def test_launch_copies_match_cells():
                     found[words[0]] = (tuple(words[1:6]), re.search(r"\bw=(\S+)", line).group(1))
             return body.group(1).split(), found
         assert devices(copies) == devices((ROOT / "cells" / f"{cell}.spice").read_text()), cell
+
+
+def test_schematic_without_width_fails(tmp_path):
+    print("runner: a schematic device line without w is refused")
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt c A Y\nXN6 y a b 0 sky130_fd_pr__nfet_01v8_lvt l=0.15\n.ends\n")
+    with pytest.raises(run.sizing.BenchError, match="without w"):
+        run.schematic_differences({"w_xn6": "3.6", "m_xn6": "1"}, schematic)

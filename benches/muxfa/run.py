@@ -73,37 +73,19 @@ def read_params(path):
 def schematic_differences(widths=None, schematic=ROOT / "cells" / "ul12_muxfa_1.spice"):
     """Devices whose width in the cell's schematic differs from the bench's fingers."""
     values = read_params(HERE / "widths.spice") | {name: float(value) for name, value in (widths or {}).items()}
-    text = Path(schematic).read_text()
     found = []
-    for line in re.findall(r"^X[NP]\d+ .*$", text, flags=re.M):
-        name = line.split()[0]
-        width = re.search(r"\bw=([0-9.]+)", line)
-        count = re.search(r"\bm=(\d+)", line)
-        if width is None:
-            raise waves.WaveError(f"{schematic}: {name} states no width")
-        drawn = (int(count.group(1)) if count else 1, float(width.group(1)))
+    for name, _, _, _, _, width, count in sizing.device_lines(Path(schematic).read_text()):
         key = name.lower()
         fingers, finger = values[f"m_{key}"], values[f"w_{key}"]
-        if drawn[0] != fingers or abs(drawn[1] - finger) > 1e-6:
-            found.append(f"{name} {drawn[0]} x {drawn[1]:.2f} against {fingers:g} x {finger:.2f}")
+        if count != fingers or abs(width / 1000 - finger) > 1e-6:
+            found.append(f"{name} {count} x {width / 1000:.2f} against {fingers:g} x {finger:.2f}")
     return found
-
-
-def joined_lines(text):
-    """Lines of a netlist with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def devices_without_junctions(text):
     """Names of the sky130 devices in a netlist that lack any of ad, as, pd and ps."""
     missing = []
-    for line in joined_lines(text):
+    for line in sizing.joined_lines(text):
         words = line.split()
         if not words or words[0][0] not in "XxMm" or not any(word.lower().startswith("sky130_fd_pr__") for word in words):
             continue
@@ -248,7 +230,11 @@ def main(argv=None):
             print(f"muxfa: {path.name}: no ad, as, pd or ps on {', '.join(missing)}", file=sys.stderr)
             return 1
 
-    differences = schematic_differences(widths)
+    try:
+        differences = schematic_differences(widths)
+    except sizing.BenchError as error:
+        print(f"muxfa: cells/ul12_muxfa_1.spice: {error}", file=sys.stderr)
+        return 1
     if differences:
         print(f"muxfa: cells/ul12_muxfa_1.spice differs from these widths: {', '.join(differences)}", flush=True)
 

@@ -178,8 +178,13 @@ def _columns(case):
     return [f"v(yn_{case})", f"i(vpass_{case})", f"i(vkeep_{case})", f"i(vforce_{case})"]
 
 
+def mux_table(path):
+    """The sweep and every multiplexer case's columns of a fight or restore run."""
+    return read_wrdata(path, ["v(sweep)"] + [name for case in MUX_CASES for name in _columns(case)], scale_end=VDD)
+
+
 def fight_cases(path):
-    table = read_wrdata(path, ["v(sweep)"] + [name for case in MUX_CASES for name in _columns(case)], scale_end=VDD)
+    table = mux_table(path)
     found = []
     for case, (on, _) in MUX_CASES.items():
         vout, pass_current, keeper_current, force = (table[name] for name in _columns(case))
@@ -192,7 +197,7 @@ def fight_cases(path):
 
 
 def restore_cases(path):
-    table = read_wrdata(path, ["v(sweep)"] + [name for case in MUX_CASES for name in _columns(case)], scale_end=VDD)
+    table = mux_table(path)
     found = []
     for case, (on, off) in MUX_CASES.items():
         vout, _, _, force = (table[name] for name in _columns(case))

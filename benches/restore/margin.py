@@ -47,12 +47,7 @@ class Device:
 
 def read_subckt(text, name):
     """Ports and body lines of one subcircuit, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = sizing.joined_lines(text)
     start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
     if len(start) != 1:
         raise MarginError(f"{name}: found {len(start)} .subckt lines, expected one")

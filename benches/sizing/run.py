@@ -65,6 +65,33 @@ def expected_names(deck):
     return names
 
 
+def joined_lines(text):
+    """Lines of a netlist with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_lines(text):
+    """Name, drain, gate, source, model, finger width in nm and finger count of every transistor line."""
+    found = []
+    for line in joined_lines(text):
+        words = line.split()
+        if not re.match(r"X\S", line, re.I) or len(words) < 6 or "fet" not in words[5].lower():
+            continue
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in parameters:
+            raise BenchError(f"device line without w: {line}")
+        if not re.fullmatch(r"\d+", parameters.get("m", "1")) or int(parameters.get("m", "1")) < 1:
+            raise BenchError(f"device line with a garbled m: {line}")
+        found.append((words[0], words[1], words[2], words[3], words[5], round(float(parameters["w"]) * 1000), int(parameters.get("m", "1"))))
+    return found
+
+
 def model_library():
     # The combined library's models are continuous in W; libs.tech/ngspice's jump between width bins
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech", "combined", "sky130.lib.spice")
