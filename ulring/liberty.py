@@ -1,6 +1,7 @@
 # Liberty writer and reader
 
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .logic import condition
@@ -165,3 +166,173 @@ def _cell(cell_name, entry, areas_um2):
         out.append("    }")
     out.append("  }")
     return out
+
+
+# Reader
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"[^"\n]*"|[{}():;,]|(?!/\*)[^\s{}():;,"\\]+', re.S)
+PUNCTUATION = set("{}():;,")
+
+
+@dataclass
+class Group:
+    name: str
+    arguments: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+    axes: list = field(default_factory=list)
+    variables: list = field(default_factory=list)
+
+    def find(self, name):
+        return [group for group in self.groups if group.name == name]
+
+    def value(self, name):
+        """The arguments of a complex attribute that appears exactly once."""
+        found = self.complex.get(name, [])
+        if len(found) != 1:
+            raise LibertyError(f"line {self.line}: {self.name} has {len(found)} {name} attributes, not one")
+        return found[0]
+
+
+def _tokens(text):
+    found, position, line = [], 0, 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"line {line}: cannot read {text[position:position + 20]!r}")
+        token = match.group()
+        if not token.isspace() and not token.startswith("/*") and token != "\\\n":
+            found.append((token, line))
+        line += token.count("\n")
+        position = match.end()
+    return found
+
+
+def _numbers(text, line):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"line {line}: {text!r} is not a list of numbers") from None
+
+
+def _complex(name, arguments, line):
+    if name == "values":
+        return [_numbers(argument, line) for argument in arguments]
+    if re.fullmatch(r"index_\d", name):
+        if len(arguments) != 1:
+            raise LibertyError(f"line {line}: {name} needs one quoted list")
+        return _numbers(arguments[0], line)
+    return arguments
+
+
+def _parse(tokens):
+    top = Group("", [], 0)
+    stack = [top]
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            where = f"{stack[-1].name} opened at line {stack[-1].line}" if len(stack) > 1 else "a statement"
+            raise LibertyError(f"the file ends inside {where}")
+        token, line = tokens[position]
+        if expected and token not in expected:
+            raise LibertyError(f"line {line}: expected {' or '.join(expected)}, found {token!r}")
+        position += 1
+        return token, line
+
+    while position < len(tokens):
+        token, line = take()
+        group = stack[-1]
+        if token == "}":
+            if len(stack) == 1:
+                raise LibertyError(f"line {line}: closing brace without a group")
+            stack.pop()
+            continue
+        if token in PUNCTUATION or token.startswith('"'):
+            raise LibertyError(f"line {line}: cannot read {token!r} as a name")
+        mark, _ = take((":", "("))
+
+        # Read a simple attribute
+        if mark == ":":
+            value, value_line = take()
+            if value in PUNCTUATION:
+                raise LibertyError(f"line {value_line}: {token} has no value")
+            take((";",))
+            if token in group.attributes:
+                raise LibertyError(f"line {line}: {token} is given twice in {group.name}")
+            group.attributes[token] = value.strip('"')
+            continue
+
+        # Read the arguments of a group or complex attribute
+        arguments = []
+        while True:
+            word, word_line = take()
+            if word == ")" and not arguments:
+                break
+            if word in PUNCTUATION:
+                raise LibertyError(f"line {word_line}: cannot read {word!r} among the arguments of {token}")
+            arguments.append(word.strip('"'))
+            if take((",", ")"))[0] == ")":
+                break
+        end, _ = take((";", "{"))
+        if end == ";":
+            group.complex.setdefault(token, []).append(_complex(token, arguments, line))
+        else:
+            child = Group(token, arguments, line)
+            group.groups.append(child)
+            stack.append(child)
+    if len(stack) > 1:
+        raise LibertyError(f"the file ends inside {stack[-1].name} opened at line {stack[-1].line}")
+    if len(top.groups) != 1 or top.attributes or top.complex:
+        raise LibertyError("a Liberty file must hold exactly one library group")
+    return top.groups[0]
+
+
+def _check_tables(library):
+    templates = {group.arguments[0]: group for group in library.groups
+                 if group.name.endswith("_template") and len(group.arguments) == 1}
+    pending = list(library.groups)
+    while pending:
+        group = pending.pop()
+        pending += group.groups
+        if "values" not in group.complex:
+            continue
+        name = group.arguments[0] if len(group.arguments) == 1 else None
+        template = templates.get(name)
+        if name != "scalar" and template is None:
+            raise LibertyError(f"line {group.line}: {group.name} names no known template ({name})")
+        for number in range(1, 4):
+            key = f"index_{number}"
+            if key in group.complex or (template and key in template.complex):
+                group.axes.append((group if key in group.complex else template).value(key))
+                group.variables.append(template.attributes.get(f"variable_{number}") if template else None)
+        values = group.value("values")
+        shape = [len(row) for row in values]
+        if len(group.axes) < 2:
+            expected = [len(group.axes[0]) if group.axes else 1]
+        else:
+            expected = [len(group.axes[-1])] * (len(group.axes[0]) * (len(group.axes[1]) if len(group.axes) == 3 else 1))
+        if shape != expected:
+            raise LibertyError(f"line {group.line}: {group.name} ({name}) holds rows of {shape} values, "
+                               f"and its indices ask for {expected}")
+
+
+def read(source):
+    """The library group of a Liberty file, from its path or its text."""
+    if isinstance(source, str) and "{" in source:
+        text = source
+    else:
+        try:
+            text = Path(source).read_text()
+        except FileNotFoundError:
+            raise LibertyError(f"{source}: no such Liberty file") from None
+        except OSError as error:
+            raise LibertyError(f"{source}: cannot read ({error.strerror})") from None
+    library = _parse(_tokens(text))
+    if library.name != "library":
+        raise LibertyError(f"line {library.line}: the file holds a {library.name} group, not a library")
+    _check_tables(library)
+    return library
