@@ -505,8 +505,8 @@ def _transients(plan):
     return counts.pop()
 
 
-def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, log=print):
-    """Write and run the session of one corner; returns the parsed figures."""
+def write_decks(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS):
+    """Write the session and leakage decks of one corner into OUT/char/CORNER."""
     names = names or [name for name in CELLS]
     corner = corners(config).get(corner_name)
     if corner is None:
@@ -523,7 +523,12 @@ def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS,
     (folder / "leak.sp").write_text(leak_text)
     text = deck(session, netlists, options, init_lines, leak_control(leak_names, corner.vdd))
     (folder / "char.sp").write_text(text)
+    return session, folder, leak_names
 
+
+def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, log=print):
+    """Write and run the session of one corner; returns the parsed figures."""
+    session, folder, leak_names = write_decks(corner_name, names, out, config, grids)
     log(f"char {corner_name}: {len(session.copies)} copies, {session.steps} steps, {_transients(session)} transients")
     start = time.monotonic()
     with open(folder / "char.log", "w") as handle, open(folder / "char.err", "w") as errors:
