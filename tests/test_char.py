@@ -111,7 +111,7 @@ BROKEN = {
     "meas_twice": (repeat("d1_c0yl0_1 "), "d1_c0yl0_1 measured twice"),
     "end_missing_at_stop": (stop_after("s1_c0yl0_2 "), "transient 1 has no end line"),
     "end_missing_first": (drop("char end 0"), "cannot read measure line 'Reset re-loads"),
-    "end_missing_last": (drop("char end 1"), "no end line|cannot read measure line 'Note"),
+    "end_missing_last": (drop("char end 1"), "transient 1 has no end line"),
     "char_failed": (stop_after("char unsettled 0 step 2", "char failed 0"), r"did not settle.*node c0yl0_y"),
     "leak_missing": (drop("char leak k0s1"), "no leakage for k0s1"),
     "leak_garbled": (replace("char leak k0s0 7.01516e-17", "char leak k0s0 nan"), "cannot read leakage"),
@@ -139,9 +139,6 @@ def test_broken_session_fails(case):
         char.parse(text, plan, leak_names(plan))
 
 
-@pytest.mark.xfail(strict=True, reason="parse() opens a transient while another is open, takes the end line of "
-                                       "another transient, and raises KeyError or ValueError, not CharError, on a "
-                                       "transient number that is unknown or missing")
 @pytest.mark.parametrize("case", sorted(STRAY))
 def test_stray_section_line_fails(case):
     edit, message = STRAY[case]

@@ -447,10 +447,21 @@ def parse(text, plan, leak_names):
         stripped = line.strip()
         if stripped.startswith("char "):
             words = stripped.split()
+            if words[1] in ("begin", "end"):
+                if len(words) != 3 or not words[2].isdigit() or int(words[2]) not in expected:
+                    raise CharError(f"line {number}: cannot read section line {stripped!r}")
+                transient = int(words[2])
+
+            # Refuse any other session line while a transient is open
+            if section is not None and words[1] != "end":
+                raise CharError(f"line {number}: transient {section} has no end line before {stripped!r}")
             if words[1] == "begin":
-                section = int(words[2])
+                section = transient
                 continue
             if words[1] == "end":
+                if section != transient:
+                    opened = "no transient is open" if section is None else f"transient {section} is open"
+                    raise CharError(f"line {number}: {stripped!r}, but {opened}")
                 missing = expected[section] - set(result["meas"].get(section, {}))
                 if missing:
                     raise CharError(f"line {number}: transient {section} lacks {len(missing)} measures, such as {sorted(missing)[0]}")
