@@ -291,14 +291,15 @@ def test_decks_take_configured_gmin(tmp_path, toy):
     config = config_with(tmp_path, r'^options = "gmin=\S+ ', 'options = "gmin=7e-17 ')
     print("char: gmin=7e-17 in [spice] options reaches the session and leakage decks")
     options, init_lines = char.spice_settings(config)
-    assert "gmin=7e-17" in options.split()
+    before = next(word for word in char.spice_settings(CONFIG)[0].split() if word.startswith("gmin="))
+    assert "gmin=7e-17" in options.split() and before not in options.split()
 
     # Write the decks as run() does
     session, folder, names = char.write_decks("tt", [TOY], out, config, grids(1e-6))
     for name in ("char.sp", "leak.sp"):
         lines = (folder / name).read_text().splitlines()
         assert [line for line in lines if line.startswith(".options")] == [f".options {options}"], name
-        assert "gmin=2e-18" not in "\n".join(lines), name
+        assert before not in "\n".join(lines), name
     assert all(line in (folder / "char.sp").read_text().splitlines() for line in init_lines)
 
     # Build the same session deck directly
@@ -307,7 +308,8 @@ def test_decks_take_configured_gmin(tmp_path, toy):
     assert text == (folder / "char.sp").read_text()
 
 
-@pytest.mark.parametrize("old", [r'^\[spice\]\noptions = .*\ninit = .*\n', r'^options = "gmin.*\n'])
+@pytest.mark.parametrize("old", [r'^\[spice\]\noptions = .*\ninit = .*\n', r'^options = "gmin.*\n'],
+                         ids=["without_section", "without_options"])
 def test_config_without_spice_options_fails(tmp_path, toy, old):
     out, grids = toy
     config = config_with(tmp_path, old, "")
