@@ -222,11 +222,11 @@ def toy(tmp_path, monkeypatch):
     def grids(window):
         path = tmp_path / f"grids_{window:.6e}.toml"
         path.write_text(f"""[run]
-settle = {SETTLE}
 doublings = {DOUBLINGS}
 lead_windows = {LEAD_WINDOWS}
 
 [corner.tt]
+settle = {SETTLE}
 window_ns = {window * 1e9!r}
 max_step_ns = {MAX_STEP * 1e9!r}
 slew = {[slew * 1e9 for slew in SLEWS]}
@@ -348,8 +348,8 @@ def inverter(tmp_path, monkeypatch):
     (out / "extracted" / "ul12_inv_1.spice").write_text(
         ".subckt ul12_inv_1 A Y VPWR VGND VPB VNB\nr1 A Y 1meg\n.ends ul12_inv_1\n")
     grids = tmp_path / "grids.toml"
-    grids.write_text("[run]\nsettle = 0.02\ndoublings = 2\nlead_windows = 4\n\n"
-                     "[corner.tt]\nwindow_ns = 16000\nmax_step_ns = 1000\nslew = [2, 10]\nload = [2]\n")
+    grids.write_text("[run]\ndoublings = 2\nlead_windows = 4\n\n"
+                     "[corner.tt]\nsettle = 0.02\nwindow_ns = 16000\nmax_step_ns = 1000\nslew = [2, 10]\nload = [2]\n")
     monkeypatch.setattr(char, "models_line", lambda corner: "* no models")
     return out, grids
 
@@ -362,8 +362,6 @@ def test_run_reads_a_clean_session(inverter, monkeypatch):
     assert result["leak"]["k0s1"] == 2.73540e-17
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice prints its notes on stderr, which run() sends to char.err unread, "
-                                       "so the check for a leakage operating point found by a transient never fires")
 def test_run_refuses_transient_operating_point(inverter, monkeypatch):
     out, grids = inverter
     print("char: run() must refuse a session whose operating point fell back to a transient")

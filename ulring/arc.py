@@ -75,6 +75,7 @@ def measure(cell_name, pin, side, edge, slew, load, corner_name, window, max_ste
     """Delay, slew and internal energy of one arc, in s and J."""
     corner = char.corners(config)[corner_name]
     options, _ = char.spice_settings(config)
+    options = f"{options} {char.settings(corner_name, char.GRIDS, [cell_name]).options}"
     netlist = (Path(out) / "extracted" / f"{cell_name}.spice").resolve()
     lead = lead if lead is not None else window
     text, loaded, out_edge = deck(cell_name, pin, side, edge, slew, load, corner, options, netlist, lead, window,

@@ -16,6 +16,9 @@ from .tech import ROOT, TechError, pdk_root, read_toml
 CONFIG = ROOT / "signoff" / "ul12.toml"
 GRIDS = ROOT / "tech" / "ul12_char.toml"
 
+# First breakpoint after an edge, in share of the step's window
+GRID_START = 1e-4
+
 # Thresholds in share of the supply
 DELAY = 0.5
 SLEW_LOW = 0.2
@@ -98,6 +101,8 @@ class Settings:
     window: float
     max_step: float
     grids: dict
+    options: str = ""
+    grid_ratio: float = 0.0
 
 
 def settings(corner, path=GRIDS, cells=None):
@@ -116,11 +121,13 @@ def settings(corner, path=GRIDS, cells=None):
             if len(slews) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)) or not loads:
                 raise CharError(f"{path}: {corner} grid of {name} must rise strictly")
             grids[name] = Grid(slews, loads)
-        result = Settings(float(run["settle"]), int(run["doublings"]), int(run["lead_windows"]), window,
-                          float(entry["max_step_ns"]) * 1e-9, grids)
+        result = Settings(float(entry["settle"]), int(run["doublings"]), int(run["lead_windows"]), window,
+                          float(entry["max_step_ns"]) * 1e-9, grids, str(run.get("options", "")),
+                          float(entry.get("grid_ratio", 0)))
     except (KeyError, TypeError, ValueError) as error:
         raise CharError(f"{path}: incomplete {corner} settings ({error})") from None
-    if not 0 < result.settle < 0.2 or result.doublings < 0 or result.window <= 0:
+    if not 0 < result.settle < 0.2 or result.doublings < 0 or result.window <= 0 or result.max_step <= 0 \
+            or result.lead_windows < 1 or result.grid_ratio and not 1 < result.grid_ratio < 2:
         raise CharError(f"{path}: settle, doublings or window out of range")
     return result
 
@@ -243,7 +250,10 @@ def deck(plan, netlists, options, init_lines, tail=()):
     lines = [f"* ul12 characterisation at {corner.name}", models_line(corner)]
     for cell in plan.cells:
         lines.append(f'.include "{netlists[cell.name]}"')
-    lines += [f".options {options}", f".temp {_number(corner.temp)}", ""]
+    lines.append(f".options {options}")
+    if run_settings.options:
+        lines.append(f".options {run_settings.options}")
+    lines += [f".temp {_number(corner.temp)}", ""]
 
     # Windows and step times
     lead = run_settings.window * run_settings.lead_windows
@@ -252,6 +262,16 @@ def deck(plan, netlists, options, init_lines, tail=()):
     first = {cell.name: run_settings.grids[cell.name].slews[0] for cell in plan.cells}
     lines.append(".param " + " ".join(f"r{index}={_number(_ramp(first[cell.name]))}" for index, cell in enumerate(plan.cells)))
     lines.append("")
+
+    # Time points that grow geometrically after each step's edge
+    if run_settings.grid_ratio:
+        for step in range(1, plan.steps + 1):
+            points, share = ["0 0"], GRID_START
+            while share < 1:
+                points.append(f"{{t{step}+w{step}*{share:.6g}}} 0")
+                share *= run_settings.grid_ratio
+            lines.append(f"vg{step} g{step} 0 pwl({' '.join(points)})")
+            lines.append(f"rg{step} g{step} 0 1meg")
 
     # Sources, copies and loads
     for index, cell in enumerate(plan.cells):
@@ -369,8 +389,10 @@ def control(plan, init_lines, tail=()):
         for k in range(steps + 1):
             lines.append(f"let u{k} = 0")
         for step, node, level in checks:
-            lines += [f"let lv = 1e9", f"meas tran lv find v({node}) at=$&t{step + 1}",
-                      f"if abs(lv - {_number(level)}) > {_number(tolerance)}",
+            # Count a node beyond its rail as settled, because a coupled overshoot at ss decays for milliseconds
+            far = f"lv < {_number(level - tolerance)}" if level > 0 else f"lv > {_number(level + tolerance)}"
+            lines += [f"let lv = {-1e9 if level > 0 else 1e9:g}", f"meas tran lv find v({node}) at=$&t{step + 1}",
+                      f"if {far}",
                       f"let u{step} = 1",
                       f'echo "char unsettled {transient} step {step} node {node} level $&lv window $&w{step}"',
                       "end"]
@@ -558,8 +580,10 @@ def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS,
     result = parse(output, session, leak_names)
     if process.returncode != 0:
         raise CharError(f"ngspice stopped with code {process.returncode}; see {folder / 'char.log'}")
-    if "Transient op started" in output.split('echo "char transients')[-1] or re.search(r"char transients.*?Transient op", output, re.S):
-        raise CharError("the leakage operating point fell back to a transient; see char.log")
+    # Refuse any operating point that Newton and gmin stepping did not find
+    notes = (folder / "char.err").read_text()
+    if "Transient op started" in notes:
+        raise CharError(f"an operating point fell back to a transient; see {folder / 'char.err'}")
     result["wall"] = wall
     result["session"] = session
     return result
@@ -610,7 +634,7 @@ def tables(plan, result, step_windows):
     for index, cell in enumerate(plan.cells):
         grid = plan.settings.grids[cell.name]
         entry = {"inputs": list(cell.inputs), "outputs": dict(cell.outputs), "slews": grid.slews,
-                 "loads": grid.loads, "leakage": [], "capacitance": {}, "arcs": [], "hidden": []}
+                 "loads": grid.loads, "leakage": [], "capacitance": {}, "arcs": []}
         for number, state in enumerate(cell.states()):
             entry["leakage"].append({"state": state, "power": leak[cell.name][number]})
         events = [event for event in plan.events if event.cell == cell.name]
@@ -684,19 +708,6 @@ def tables(plan, result, step_windows):
                         arc[edge] = {"delay": delay, "slew": slew, "energy": power, "side": picked}
                     entry["arcs"].append(arc)
 
-            # Input switching that no output follows
-        for pin in cell.inputs:
-            quiet = [event for event in events if event.pin == pin and not event.changes]
-            groups = {}
-            for event in quiet:
-                side = tuple(sorted((k, v) for k, v in event.before.items() if k != pin))
-                groups.setdefault(side, {}).setdefault(event.edge, []).append(event)
-            for side, edges in sorted(groups.items()):
-                hidden = {"pin": pin, "side": dict(side)}
-                for edge, group in edges.items():
-                    hidden[edge] = [sum(energy(transient, first, event) for event in group) / len(group)
-                                    for transient in range(count)]
-                entry["hidden"].append(hidden)
         cells[cell.name] = entry
     return cells
 
@@ -722,13 +733,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulring.char")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--bench", action="store_true", help="print each corner's counts and wall time")
     args = parser.parse_args(argv)
+    rows = []
     try:
         for corner_name in args.corners:
-            characterise(corner_name, Path(args.out))
+            result = characterise(corner_name, Path(args.out), Path(args.config))
+            rows.append((corner_name, result["transients"], result["points"], result["wall"]))
     except (CharError, TechError, liberty.LibertyError) as error:
         print(f"char: FAILED: {error}", file=sys.stderr)
         return 1
+    if args.bench:
+        print(f"{'corner':8} {'transients':>10} {'time points':>12} {'wall (s)':>9}")
+        for corner_name, transients, points, wall in rows:
+            print(f"{corner_name:8} {transients:10d} {points:12d} {wall:9.0f}")
     return 0
 
 
