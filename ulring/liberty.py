@@ -39,7 +39,7 @@ def _values(rows, scale):
 
 
 def _template_names(name):
-    return f"{name}_delay", f"{name}_energy", f"{name}_hidden"
+    return f"{name}_delay", f"{name}_energy"
 
 
 def _when(arc, inputs):
@@ -78,9 +78,9 @@ def library_text(corner, cells, areas_um2, physical=()):
 
     # Templates of each cell's grid
     for cell_name, entry in cells.items():
-        if not entry["inputs"] or not entry["arcs"] and not entry["hidden"]:
+        if not entry["inputs"] or not entry["arcs"]:
             continue
-        delay, energy, hidden = _template_names(cell_name)
+        delay, energy = _template_names(cell_name)
         index_1 = ", ".join(_format(value / TIME) for value in entry["slews"])
         index_2 = ", ".join(_format(value / CAP) for value in entry["loads"])
         out += [f"  lu_table_template ({delay}) {{", "    variable_1 : input_net_transition;",
@@ -88,9 +88,7 @@ def library_text(corner, cells, areas_um2, physical=()):
                 f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }",
                 f"  power_lut_template ({energy}) {{", "    variable_1 : input_transition_time;",
                 "    variable_2 : total_output_net_capacitance;",
-                f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }",
-                f"  power_lut_template ({hidden}) {{", "    variable_1 : input_transition_time;",
-                f'    index_1 ("{index_1}");', "  }"]
+                f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }"]
 
     for cell_name in sorted(set(cells) | set(physical)):
         entry = cells.get(cell_name)
@@ -117,7 +115,7 @@ def _cell(cell_name, entry, areas_um2):
     if entry is None:
         out.append("  }")
         return out
-    delay, energy, hidden = _template_names(cell_name)
+    delay, energy = _template_names(cell_name)
     for pin in entry["inputs"]:
         capacitance = entry["capacitance"][pin]
         out += [f"    pin ({pin}) {{", "      direction : input;",
@@ -125,16 +123,6 @@ def _cell(cell_name, entry, areas_um2):
                 f"      rise_capacitance : {_format(capacitance['rise'] / CAP)};",
                 f"      fall_capacitance : {_format(capacitance['fall'] / CAP)};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-        for item in entry["hidden"]:
-            if item["pin"] != pin:
-                continue
-            others = [name for name in entry["inputs"] if name != pin]
-            out += ["      internal_power () {", f'        when : "{condition(others, [item["side"]])}";']
-            for edge in ("rise", "fall"):
-                if edge in item:
-                    values = ", ".join(_format(value / ENERGY) for value in item[edge])
-                    out += [f"        {edge}_power ({hidden}) {{", f'          values ("{values}");', "        }"]
-            out.append("      }")
         out.append("    }")
     for pin, function in entry["outputs"].items():
         out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',

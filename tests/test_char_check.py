@@ -1,0 +1,57 @@
+# Liberty figures against a deck of their own
+
+from pathlib import Path
+
+import pytest
+
+from ulring import arc, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB = ROOT / "lib" / "ul12__tt_025C_0v50.lib"
+NETLIST = ROOT / "build" / "extracted" / "ul12_inv_1.spice"
+
+# Middle of the tt grid of ul12_inv_1
+SLEW_INDEX = 2
+LOAD_INDEX = 2
+
+
+def _timing(library, cell_name, pin_name, related):
+    cell = next(group for group in library.find("cell") if group.arguments[0] == cell_name)
+    pin = next(group for group in cell.find("pin") if group.arguments[0] == pin_name)
+    timing = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related]
+    power = [group for group in pin.find("internal_power") if group.attributes.get("related_pin") == related]
+    assert len(timing) == 1 and len(power) == 1
+    return timing[0], power[0]
+
+
+def _entry(group, name):
+    table = group.find(name)[0]
+    return (table.value("values")[SLEW_INDEX][LOAD_INDEX],
+            table.axes[0][SLEW_INDEX] * 1e-9, table.axes[1][LOAD_INDEX] * 1e-15)
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    if not LIB.is_file() or not NETLIST.is_file():
+        pytest.fail(f"{LIB} and {NETLIST} must exist; run make char first")
+    return _timing(liberty.read(LIB), "ul12_inv_1", "Y", "A")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inverter_against_own_deck(inverter, edge):
+    timing, power = inverter
+    delay, slew, load = _entry(timing, f"cell_{edge}")
+    transition, _, _ = _entry(timing, f"{edge}_transition")
+    energy, _, _ = _entry(power, f"{edge}_power")
+
+    # Drive the opposite input edge into one inverter alone
+    print(f"check: ul12_inv_1 Y {edge} at {slew * 1e9:g} ns and {load * 1e15:g} fF against a deck of its own")
+    result = arc.measure("ul12_inv_1", "A", {}, "fall" if edge == "rise" else "rise", slew, load, "tt",
+                         window=16e-6, max_step=0.2e-6)
+    assert result["edge"] == edge and result["settled"]
+    print(f"check: delay {delay:.4g} ns in Liberty, {result['delay'] * 1e9:.4g} ns alone; "
+          f"transition {transition:.4g} against {result['slew'] * 1e9:.4g} ns; "
+          f"energy {energy:.4g} against {result['energy'] * 1e15:.4g} fJ")
+    assert result["delay"] * 1e9 == pytest.approx(delay, rel=0.03)
+    assert result["slew"] * 1e9 == pytest.approx(transition, rel=0.03)
+    assert result["energy"] * 1e15 == pytest.approx(energy, rel=0.15)
