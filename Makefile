@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract signoff test lef sizing gmin muxfa corners clean
+.PHONY: all setup views extract char char-tt char-ss bench-char lib signoff test lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -30,11 +30,26 @@ lef: views
 extract: views
 	@$(call timed,signoff extract $(CONFIG))
 
-signoff: extract
+# Liberty at both corners from the extracted cells, one ngspice session each
+char: extract
+	@$(call timed,$(MAKE) --no-print-directory -j2 char-tt char-ss)
+
+char-tt char-ss: char-%:
+	$(PY) -m ulring.char $*
+
+# Characterisation alone, one corner after the other on one core
+bench-char: extract
+	@$(call timed,$(PY) -m ulring.char tt ss --bench)
+
+# Copy freshly built Liberty over the committed files
+lib: char
+	cp build/lib/ul12__*.lib lib/
+
+signoff: char
 	@$(call timed,signoff run $(CONFIG))
 
-# Tests read the views and extracted netlists, so they run after extraction
-test: extract
+# Tests read the views, extracted netlists and Liberty, so they run after characterisation
+test: char
 	@$(call timed,$(PY) -m pytest -v -s tests)
 	@$(call timed,signoff run $(CONFIG))
 

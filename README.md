@@ -32,6 +32,19 @@ change, and `make sizing` reruns the ngspice benches that sized the logic cells 
 ul12_inv_1 and fails unless `signoff/ul12.toml` states the value that it
 chooses (design review R3).
 
+`make char` characterises the extracted cells at tt 25 C and ss -40 C, both
+at 0.5 V, in one ngspice session per corner (the two corners run in
+parallel), and writes `build/lib/ul12__tt_025C_0v50.lib` and
+`build/lib/ul12__ss_n40C_0v50.lib`. `make test` runs it before pytest, and
+the sign-off compares the committed `lib/` files with these. After a change
+that moves the tables, run `make lib` to copy them over `lib/` and then
+`python3 -m ulring.specify` to write the `specify` delays of
+`verilog/ul12.v` from them. `make bench-char` runs the two corners one after
+the other and prints the count of transients, the count of time points and
+the wall time of each (see `doc/characterisation.rst`).
+`python3 -m ulring.arc` simulates one arc of one cell in a deck of its own,
+which is how the tables are checked by hand.
+
 `make muxfa` runs the ul12_muxfa_1 sizing benches at tt and ss on the chosen
 widths and prints each rule's margin, and `make corners` runs them over five
 process sections and three temperatures (see `doc/muxfa_sizing.rst`). The
@@ -78,8 +91,9 @@ must place ul12_tap_1 in every row at most 2 x 14 um apart.
 | ulring/ | geometry core, writers, rule checker and cell generators |
 | tech/ | template, layer table and rule table |
 | cells/ | hand-written schematics |
-| verilog/ | functional models |
+| verilog/ | functional models with generated `specify` delays |
 | lef/ | committed LEF, rebuilt and compared by sign-off |
+| lib/ | committed Liberty, rebuilt and compared by sign-off |
 | benches/ | ngspice benches for sizing, the design-review cases and the ul12_buf_2 ring |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design notes |
