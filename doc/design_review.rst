@@ -64,15 +64,18 @@ repository. The others name the part that will cover them.
      - gmin is 2e-18 S, stated once in the [spice] options of
        ``signoff/ul12.toml``. It is the largest value of ``make gmin`` at which
        the leakage of ul12_inv_1 lies within 1 % of its value at 1e-21 S, for
-       A low and A high at tt and ss. The sizing and review benches read it
-       from there, and so will the characteriser.
+       A low and A high at tt and ss. The sizing and review benches and the
+       characteriser read it from there.
      - The [[bench]] ``gmin_floor`` (``benches/gmin/floor.sp``) with the
        [[spec]] rows ``gmin_floor_a_low`` and ``gmin_floor_a_high``, at most
        1 % at tt and ss, and the planted fault ``gmin_raised``, which puts
        gmin back to 1e-15 S and fails both rows. ``make gmin`` gives, at ss
        and -40 C, 390.3 aW (A low) and 304.7 aW (A high) at 1e-15 S,
        140.8 aW and 55.2 aW at 2e-18 S, and 140.3 aW and 54.7 aW at 1e-21 S.
-       Not built yet: the characteriser's test that it uses those options.
+       ``tests/test_char.py::test_decks_take_configured_gmin`` changes gmin in
+       a copy of the configuration and finds it in both characterisation
+       decks, and the characterisation at ss with gmin at 1e-15 S is recorded
+       in ``doc/characterisation.rst``.
    * - R4
      - Windows scaled from the inverter ring (106 times slower at ss and
        -40 C) end before pass-gate outputs cross 50 %, which slow by 630 to
@@ -80,7 +83,10 @@ repository. The others name the part that will cover them.
      - medium
      - Every arc takes its window from its own run, doubled until the output
        settles, up to a fixed count, after which the arc fails.
-     - Not built yet: a characteriser test with a case just past the window.
+     - ``tests/test_char.py``: an RC cell that settles 3 % past the last
+       allowed window stops the session with the node named, and one that
+       settles at 97 % of it is characterised. Windows are doubled for each
+       step of the shared timeline, not for each arc (``doc/characterisation.rst``).
    * - R5
      - A 7 x 7 grid at two corners needs 17,248 measurements, and one
        transient of the 434-device probe at ss costs about 45 minutes against
@@ -89,7 +95,8 @@ repository. The others name the part that will cover them.
      - One shared vector timeline, adaptive steps between breakpoints, a grid
        chosen per corner, and a benchmark of the time per corner with its
        count of transients and time points.
-     - Not built yet: the characterisation benchmark.
+     - ``make bench-char``, whose counts and times are in
+       ``doc/characterisation.rst``.
    * - R6
      - The planted faults patch generator code, but without a rebuild LVS
        reads the old GDS and passes. Only ``make`` rebuilt views, at about

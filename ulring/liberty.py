@@ -31,7 +31,7 @@ def areas(lef_path=ROOT / "lef" / "ul12.lef"):
 
 
 def _format(value):
-    return f"{value:.6g}"
+    return f"{value + 0.0:.6g}"
 
 
 def _values(rows, scale):
