@@ -50,24 +50,16 @@ class Expression:
         return token
 
     def _or(self):
-        node = self._xor()
-        while self._peek() == "|":
-            self._take()
-            node = ("|", node, self._xor())
-        return node
+        return self._binary(0)
 
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
+    def _binary(self, level):
+        """Left-associative operators, weakest first: | then ^ then &."""
+        operator = "|^&"[level]
+        step = self._not if level == 2 else lambda: self._binary(level + 1)
+        node = step()
+        while self._peek() == operator:
             self._take()
-            node = ("^", node, self._and())
-        return node
-
-    def _and(self):
-        node = self._not()
-        while self._peek() == "&":
-            self._take()
-            node = ("&", node, self._not())
+            node = (operator, node, step())
         return node
 
     def _not(self):
