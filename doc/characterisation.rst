@@ -238,6 +238,41 @@ with the committed table.
 The fall energy is negative because the rising input returns charge to the
 supply through the gate to drain capacitance.
 
+gmin
+----
+
+The ss corner was characterised a second time with gmin at 1e-15 S in a copy
+of the configuration (``python3 -m ulring.char ss --config COPY --out
+/tmp/g15``, 578 s) and compared with the committed tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - mean leakage at 2e-18 S
+     - at 1e-15 S
+     - largest delay change
+   * - ul12_inv_1
+     - 98 aW
+     - 348 aW
+     - 0.1 %
+   * - ul12_buf_2
+     - 346 aW
+     - 1095 aW
+     - 0.0 %
+   * - ul12_nand2_1
+     - 103 aW
+     - 509 aW
+     - 0.3 %
+   * - ul12_muxfa_1
+     - 1031 aW
+     - 4524 aW
+     - 71 %
+
+The restoring cells keep their delays, but gmin at 1e-15 S sets their
+leakage. The delays of ul12_muxfa_1 move as far as they do because its slow
+arcs at ss are the ill-conditioned ones of the previous section.
+
 Limits
 ------
 
