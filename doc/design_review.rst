@@ -190,8 +190,10 @@ ul12_inv_1 at the widths of its schematic. Its select H is held high
      - Every channel input is characterised behind its own ul12_inv_1, delays
        are measured from the pin, and the datasheet states the permitted
        drivers. Bare carry chains are timed by ngspice on the whole chain.
-       Not built yet: the driven channel inputs of the characterisation issue
-       and the chain [[bench]] of the MUXFA issue.
+       Bare chains are timed by the chain benches (``doc/muxfa_chain.rst``).
+       Not built yet: the driven CIN figures and permitted drivers of the
+       release 0.2 datasheet. The Liberty tables stay on an ideal ramp,
+       because the sign-off arcs check re-simulates them from one.
    * - S2
      - The study counts supply energy only, but a channel input charges the
        pass node itself.
