@@ -116,6 +116,8 @@ BROKEN = {
     "leak_missing": (drop("char leak k0s1"), "no leakage for k0s1"),
     "leak_garbled": (replace("char leak k0s0 7.01516e-17", "char leak k0s0 nan"), "cannot read leakage"),
     "count_missing": (drop("char transients"), "no count of transients"),
+    "leak_twice": (repeat("char leak k0s0"), "leakage of k0s0 printed twice"),
+    "count_twice": (repeat("char transients"), "count of transients printed twice"),
 }
 
 # Begin and end lines out of order

@@ -499,11 +499,15 @@ def parse(text, plan, leak_names):
             if words[1] == "leak":
                 if len(words) != 4 or words[2] not in leak_names or not re.fullmatch(NUMBER, words[3]):
                     raise CharError(f"line {number}: cannot read leakage line {stripped!r}")
+                if words[2] in result["leak"]:
+                    raise CharError(f"line {number}: leakage of {words[2]} printed twice")
                 result["leak"][words[2]] = float(words[3])
                 continue
             if words[1] == "transients":
                 if len(words) != 5 or not re.fullmatch(NUMBER, words[2]) or not re.fullmatch(NUMBER, words[4]):
                     raise CharError(f"line {number}: cannot read count line {stripped!r}")
+                if result["transients"] is not None:
+                    raise CharError(f"line {number}: count of transients printed twice")
                 result["transients"], result["points"] = int(float(words[2])), int(float(words[4]))
                 continue
             if words[1] == "run":
