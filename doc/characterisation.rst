@@ -114,7 +114,7 @@ that slew and load, and its transition is taken from the same side state.
    * - figure
      - taken as
    * - pin capacitance
-     - input charge over the supply, on the copy with the smallest load,
+     - input charge over the supply voltage, on the copy with the smallest load,
        averaged over every switching of that pin at every slew (rise and fall
        apart, and their mean)
    * - leakage
@@ -176,8 +176,11 @@ The pin capacitance of ul12_muxfa_1 is 24.3 fF on A, 10.1 fF on B and
 16.7 fF on CIN at tt, against 2.1 fF for ul12_inv_1. Its leakage is 6.7 to
 9.4 pW at tt and about 1 fW at ss.
 
-The runs of ``python3 -m ulring.char tt`` and ``ss`` that wrote the committed
-files took, with the two corners on separate cores:
+``make bench-char`` runs the two corners one after the other on one core.
+Its run on commit b90fd65 printed the following, and the files it wrote
+equal the committed ones. In the CI run of ``make char``, with the two
+corners on separate cores, tt took 444 s and ss 446 s, so the wall time
+moves by about a quarter between runs on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -189,11 +192,11 @@ files took, with the two corners on separate cores:
    * - tt
      - 5
      - 47,957
-     - 451 s
+     - 592 s
    * - ss
      - 5
      - 71,550
-     - 497 s
+     - 545 s
 
 Checks
 ------
