@@ -131,19 +131,9 @@ STRAY = {
 }
 
 
-@pytest.mark.parametrize("case", sorted(BROKEN))
+@pytest.mark.parametrize("case", sorted(BROKEN) + sorted(STRAY))
 def test_broken_session_fails(case):
-    edit, message = BROKEN[case]
-    print(f"char: session with {case.replace('_', ' ')} must fail")
-    plan = tiny_plan()
-    text = "\n".join(edit(SESSION.read_text().splitlines())) + "\n"
-    with pytest.raises(char.CharError, match=message):
-        char.parse(text, plan, leak_names(plan))
-
-
-@pytest.mark.parametrize("case", sorted(STRAY))
-def test_stray_section_line_fails(case):
-    edit, message = STRAY[case]
+    edit, message = BROKEN.get(case) or STRAY[case]
     print(f"char: session with {case.replace('_', ' ')} must fail")
     plan = tiny_plan()
     text = "\n".join(edit(SESSION.read_text().splitlines())) + "\n"
@@ -372,3 +362,11 @@ def test_run_refuses_transient_operating_point(inverter, monkeypatch):
     monkeypatch.setattr(char.subprocess, "Popen", FakeNgspice(SESSION.read_text(), notes))
     with pytest.raises(char.CharError, match="operating point"):
         char.run("tt", ["ul12_inv_1"], out, CONFIG, grids, log=lambda line: None)
+
+
+def test_ports_read_a_continued_subckt_line(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt ul12_inv_1 A Y\n+ VPWR VGND VPB VNB\nX0 Y A VGND VNB n\n.ends ul12_inv_1\n")
+    assert char.ports(netlist, "ul12_inv_1") == ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    with pytest.raises(char.CharError, match="no .subckt ul12_buf_2"):
+        char.ports(netlist, "ul12_buf_2")

@@ -138,6 +138,7 @@ def ports(netlist, name):
         text = Path(netlist).read_text()
     except FileNotFoundError:
         raise CharError(f"{netlist}: no such netlist; run signoff extract first") from None
+    text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
         raise CharError(f"{netlist}: no .subckt {name}")
@@ -340,7 +341,10 @@ def measures(plan, transient):
                 continue
             key = f"{transient}_{copy.name}_{event.step}"
             found[f"e{key}"] = f"meas tran e{key} integ vd{copy.name}#branch from={start} to={end}"
-            for pin in CELLS[copy.cell].inputs:
+
+            # Take input charge on the cell's first copy alone, which has the smallest load
+            first = copy is next(other for other in plan.copies if other.cell == event.cell)
+            for pin in CELLS[copy.cell].inputs if first else ():
                 found[f"q{key}_{pin.lower()}"] = (f"meas tran q{key}_{pin.lower()} integ vq{copy.name}_{pin.lower()}#branch "
                                                   f"from={start} to={end}")
             if copy.output is None or copy.output not in event.changes:
@@ -629,6 +633,11 @@ def _state_number(cell, state):
     return number
 
 
+def _side(event, pin):
+    """The other inputs' state during an event, as sorted pairs."""
+    return tuple(sorted((name, level) for name, level in event.before.items() if name != pin))
+
+
 def tables(plan, result, step_windows):
     """NLDM tables, pin capacitance, energy and leakage of every cell."""
     vdd = plan.corner.vdd
@@ -678,9 +687,9 @@ def tables(plan, result, step_windows):
                 for event in switching:
                     sense = "positive_unate" if event.changes[output] == event.edge else "negative_unate"
                     senses.setdefault(sense, []).append(event)
-                all_sides = {tuple(sorted((k, v) for k, v in event.before.items() if k != pin)) for event in switching}
+                all_sides = {_side(event, pin) for event in switching}
                 for sense, group in senses.items():
-                    sides = sorted({tuple(sorted((k, v) for k, v in event.before.items() if k != pin)) for event in group})
+                    sides = sorted({_side(event, pin) for event in group})
                     arc = {"pin": pin, "output": output, "sense": sense,
                            "sides": [dict(side) for side in sides],
                            "whole": len(sides) == len(all_sides)}
@@ -697,7 +706,7 @@ def tables(plan, result, step_windows):
                                     if edge == "rise":
                                         spent -= copy.load * vdd * vdd
                                     spent /= len(event.changes)
-                                    side = {k: v for k, v in event.before.items() if k != pin}
+                                    side = dict(_side(event, pin))
                                     candidates.append((result["meas"][transient][f"d{key}"],
                                                        result["meas"][transient][f"s{key}"], spent, side))
                                 worst = slowest(candidates)
