@@ -178,9 +178,10 @@ The pin capacitance of ul12_muxfa_1 is 24.3 fF on A, 10.1 fF on B and
 
 ``make bench-char`` runs the two corners one after the other on one core.
 Its run on commit b90fd65 printed the following, and the files it wrote
-equal the committed ones. In the CI run of ``make char``, with the two
-corners on separate cores, tt took 444 s and ss 446 s, so the wall time
-moves by about a quarter between runs on this machine.
+equal the committed ones. In three CI runs of ``make char``, with the two
+corners on separate cores, each corner took between 444 s and 599 s, so the
+wall time moves by a third between runs on this machine and can reach the
+budget of 10 minutes a corner.
 
 .. list-table::
    :header-rows: 1
