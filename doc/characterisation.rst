@@ -178,10 +178,11 @@ The pin capacitance of ul12_muxfa_1 is 24.3 fF on A, 10.1 fF on B and
 
 ``make bench-char`` runs the two corners one after the other on one core.
 Its run on commit b90fd65 printed the following, and the files it wrote
-equal the committed ones. In three CI runs of ``make char``, with the two
-corners on separate cores, each corner took between 444 s and 599 s, so the
-wall time moves by a third between runs on this machine and can reach the
-budget of 10 minutes a corner.
+equal the committed ones. In four CI runs of ``make char``, with the two
+corners on separate cores and the same counts of time points, each corner
+took between 444 s and 632 s. The last run (commit d9021d5) was over the
+budget of 10 minutes a corner at both corners, which stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
