@@ -104,7 +104,7 @@ def test_real8():
         exponent, mantissa = data[0] & 0x7F, int.from_bytes(data[1:], "big")
         decoded = (-1 if data[0] & 0x80 else 1) * mantissa / 2 ** 56 * 16.0 ** (exponent - 64)
         print(f"real8 {value}: {data.hex()}")
-        assert decoded == pytest.approx(value, rel=1e-15)
+        assert decoded == pytest.approx(value, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("layer, label, message", [

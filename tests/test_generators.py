@@ -299,3 +299,23 @@ def test_pin_goes_to_the_nearest_covered_crossing(x, column):
     assert (label.x, label.y) == (template.track_x(column), template.track_y(2))
     with pytest.raises(cells.CellError, match=r"pin_case: the li1 of A covers no crossing of track 5 at y = 1.87 um"):
         cells.pin_near(cell, template, "A", x, 5, "INPUT")
+
+
+@pytest.mark.parametrize("side, short, refused", [("left", 0, False), ("left", 5, True), ("right", 0, False), ("right", 5, True)])
+def test_strap_that_touches_its_track_column_is_widened(side, short, refused):
+    template = Template()
+    cell = cells.frame(template, "strap_case", 3)
+    contact = cells.sizes().contact
+    box = cells.track_box(template, 1, 0)
+    if side == "left":
+        span = (box[0] - short - contact, box[0] - short)
+    else:
+        span = (box[2] + short, box[2] + short + contact)
+    print(f"  strap at x = {span[0]}..{span[1]} nm, track column 1 at {box[0]}..{box[2]} nm")
+    if refused:
+        with pytest.raises(cells.CellError, match=rf"strap_case: the Y strap at x = {span[0] / 1000:g} um misses track column 1 at {template.track_x(1) / 1000:g} um"):
+            cells.track_strap(cell, template, "Y", span, 400, 1300, 1)
+    else:
+        cells.track_strap(cell, template, "Y", span, 400, 1300, 1)
+        added = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.of_net("Y", "li1")]
+        assert added == [(span[0], 400, span[1], 1300), (box[0], 400, box[2], 1300)]

@@ -27,7 +27,8 @@ def runs(deviations):
 def test_parse_good_output():
     print("parser: both leakage lines in ngspice's exponent form")
     out = "Note: no compatibility mode\nleak_a_low = 1.4030321029e-16\nleak_a_high = 5.4708044998e-17\n"
-    assert sweep.parse_leakage(out) == {"a_low": pytest.approx(1.4030321029e-16), "a_high": pytest.approx(5.4708044998e-17)}
+    assert sweep.parse_leakage(out) == {"a_low": pytest.approx(1.4030321029e-16, rel=1e-9, abs=0),
+                                        "a_high": pytest.approx(5.4708044998e-17, rel=1e-9, abs=0)}
 
 
 @pytest.mark.parametrize("line, reason", [

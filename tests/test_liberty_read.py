@@ -1,5 +1,6 @@
 # Liberty reader
 
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from ulring import liberty
 from cases import synthetic
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -74,4 +76,38 @@ def test_short_table_fails(text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no such Liberty file") as error:
         liberty.read(tmp_path / "absent.lib")
+    print(f"  {error.value}")
+
+
+# Cell areas from the LEF
+
+def test_areas_of_two_macros():
+    found = liberty.areas(CASES / "two_macros.lef")
+    print(f"  {found}")
+    assert found == {"wide_case": pytest.approx(2.3 * 4.08, rel=1e-9, abs=0),
+                     "narrow_case": pytest.approx(0.46 * 2.72, rel=1e-9, abs=0)}
+
+
+def test_areas_agree_with_the_readme():
+    """The committed LEF gives the areas of the README's cell table, to its two decimals."""
+    found = liberty.areas()
+    rows = re.findall(r"^\| (ul12_[^|]*?) \|[^|]*\|[^|]*\|[^|]*\| ([\d., ]+) \|$", (ROOT / "README.md").read_text(), re.M)
+    table = {}
+    for names, values in rows:
+        table.update(zip(names.split(", "), (float(value) for value in values.split(", ")), strict=True))
+    print(f"  README: {table}")
+    print(f"  LEF: {found}")
+    assert table["ul12_inv_1"] == 5.63 and round(found["ul12_inv_1"], 2) == 5.63
+    assert sorted(table) == sorted(found)
+    for name, area in table.items():
+        assert round(found[name], 2) == area, name
+
+
+def test_macro_without_size_fails(tmp_path):
+    text = (CASES / "two_macros.lef").read_text()
+    assert "  SIZE 0.460 BY 2.720 ;\n" in text
+    path = tmp_path / "no_size.lef"
+    path.write_text(text.replace("  SIZE 0.460 BY 2.720 ;\n", ""))
+    with pytest.raises(liberty.LibertyError, match="macro narrow_case has no SIZE") as error:
+        liberty.areas(path)
     print(f"  {error.value}")

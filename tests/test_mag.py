@@ -402,6 +402,15 @@ def test_sample_types():
     assert "GDS_" not in text
 
 
+def test_text_reads_its_own_layer_table():
+    cell = build(PROBE, TEMPLATE)
+    given = mag.text(cell, LAYERS, TEMPLATE)
+    own = mag.text(cell)
+    print(f"\n{PROBE}: {len(own.splitlines())} lines without a layer table or template, {len(given.splitlines())} with them")
+    assert own == given
+    assert mag.text(cell, template=TEMPLATE) == given
+
+
 def garbled(*rects):
     cell = Cell("garbled", 920, 4080)
     for rect in rects:

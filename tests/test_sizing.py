@@ -26,9 +26,9 @@ def test_exponent_form():
            "tplh = 9.941059e-08\n"
            "lo = -2.971100E-11\n")
     res = run.parse_results(out, ["vsw", "tplh", "lo"])
-    assert res["vsw"] == pytest.approx(0.2653591)
-    assert res["tplh"] == pytest.approx(9.941059e-08)
-    assert res["lo"] == pytest.approx(-2.9711e-11)
+    assert res["vsw"] == pytest.approx(0.2653591, rel=1e-9, abs=0)
+    assert res["tplh"] == pytest.approx(9.941059e-08, rel=1e-9, abs=0)
+    assert res["lo"] == pytest.approx(-2.9711e-11, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("line", [

@@ -2,6 +2,7 @@
 
 import pytest
 
+from ulring import cells
 from ulring.tech import TECH, TechError, Template
 
 
@@ -91,3 +92,30 @@ def test_template_breaking_itself_is_named(tmp_path, section, key, value, messag
 def test_template_at_each_limit_reads(tmp_path, section, key, value):
     print(f"  {section}.{key} = {value} is at its limit")
     Template(changed(tmp_path, section, key, value))
+
+
+# Well and implants of every generated cell against the template
+
+IMPLANTS = ("nsdm", "psdm", "lvtn")
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_implants_stay_inside_and_nwell_follows_the_template(name):
+    template = Template()
+    cell = cells.build(name, template)
+    box = (0, 0, cell.width, cell.height)
+    shapes = [rect for rect in cell.rects if rect.layer in IMPLANTS]
+    print(f"  {name}: {len(shapes)} implant and lvtn shapes against the cell's box {box}")
+    assert shapes, f"{name} has no implant"
+    outside = [rect for rect in shapes if rect.x0 < box[0] or rect.y0 < box[1] or rect.x1 > box[2] or rect.y1 > box[3]]
+    assert outside == [], f"{name}: {outside} reach outside the cell's box {box}"
+
+    # The one n-well rectangle of the template, overhanging the sides and the top
+    overhang = template.nwell_overhang
+    wells = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.on("nwell")]
+    if wells:
+        expected = (-overhang, template.nwell_bottom, cell.width + overhang, cell.height + overhang)
+        print(f"  {name}: nwell {wells}, template {expected}")
+        assert wells == [expected]
+    else:
+        print(f"  {name}: no nwell")

@@ -129,10 +129,6 @@ class Cell:
     def ports(self):
         return [pin.name for pin in self.pins]
 
-    def bounds(self):
-        return (min(rect.x0 for rect in self.rects), min(rect.y0 for rect in self.rects),
-                max(rect.x1 for rect in self.rects), max(rect.y1 for rect in self.rects))
-
     def placed(self, dx=0, dy=0, mirror_x=False, mirror_y=False):
         """A copy moved by (dx, dy) after mirroring about the cell's own centre lines."""
         rects, labels = list(self.rects), list(self.labels)
