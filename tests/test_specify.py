@@ -79,20 +79,29 @@ def test_missing_liberty_file_fails(files, capsys):
 
 def test_hand_written_block_is_refused(files):
     typical, slow, verilog = files
-    text = verilog.read_text().replace("  assign Y = ~A;\n", "  assign Y = ~A;\n  specify\n    (A => Y) = 1;\n  endspecify\n", 1)
-    verilog.write_text(text)
+    line = "  assign Y = good ? ~A : 1'bx;\n"
+    text = verilog.read_text()
+    assert line in text, f"ul12_inv_1 no longer holds {line.strip()!r}"
+    verilog.write_text(text.replace(line, line + "  specify\n    (A => Y) = 1;\n  endspecify\n", 1))
     with pytest.raises(specify.SpecifyError, match="ul12_inv_1 holds a specify block") as error:
         specify.generate(typical, slow, verilog)
     print(f"  {error.value}")
 
 
-@pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("yosys"), reason="needs iverilog and yosys")
 def test_tools_read_the_blocks(files, tmp_path):
+    # A missing tool fails the test, never skips it
+    for tool in ("iverilog", "yosys"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH, so the specify blocks cannot be read")
     typical, slow, verilog = files
     specify.generate(typical, slow, verilog, log=lambda line: None)
     commands = {"iverilog -gspecify": ["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "ul12.vvp"), str(verilog)],
                 "yosys read_verilog -specify": ["yosys", "-q", "-p", f"read_verilog -specify {verilog}"],
-                "yosys read_verilog": ["yosys", "-q", "-p", f"read_verilog {verilog}"]}
+                "yosys read_verilog": ["yosys", "-q", "-p", f"read_verilog {verilog}"],
+                "iverilog -gspecify -DUSE_POWER_PINS": ["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS",
+                                                        "-o", str(tmp_path / "ul12_pp.vvp"), str(verilog)],
+                "yosys read_verilog -specify -DUSE_POWER_PINS": ["yosys", "-q", "-p",
+                                                                 f"read_verilog -specify -DUSE_POWER_PINS {verilog}"]}
     for label, command in commands.items():
         result = subprocess.run(command, capture_output=True, text=True, timeout=60)
         print(f"  {label}: exit {result.returncode}")
