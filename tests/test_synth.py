@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from ulring import liberty
+from ulring import chains, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -242,3 +242,15 @@ def test_fa_of_any_width(tmp_path):
             total = sum(vector[name] >> bit & 1 for name in "abc")
             assert (have["x"] >> bit & 1, have["y"] >> bit & 1) == (total >> 1, total & 1), f"fa3 bit {bit} at {vector}"
     print(f"  fa3: carry and sum right in all {len(applied)} states")
+
+
+@pytest.mark.parametrize("width, code", [(16, 0), (17, 1)])
+def test_mapped_adder_against_the_chain_benches(tmp_path, width, code):
+    source = tmp_path / f"adder{width}.v"
+    source.write_text(f"module adder{width} (input [{width - 1}:0] a, b, input cin, output [{width - 1}:0] sum, output cout);\n"
+                      "  assign {cout, sum} = a + b + cin;\nendmodule\n")
+    netlist = tmp_path / f"adder{width}_mapped.v"
+    netlist.write_text(synthesise(tmp_path, source, f"adder{width}"))
+    found = chains.main([str(netlist)])
+    print(f"  adder{width}: the chain check exits {found}")
+    assert found == code
