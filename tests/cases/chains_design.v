@@ -1,4 +1,4 @@
-// Source of chains_yosys_hier.v and chains_yosys_flat.v, for tests/test_chains.py: a run of
+// Source of chains_yosys_hier.v, for tests/test_chains.py: a run of
 // three add6 across module ports (18 adders) and two add6 joined through ul12_buf_2 (6 and 6)
 module add6 (input [5:0] a, input [5:0] b, input ci, output [5:0] s, output co);
   wire [6:0] c;
