@@ -5,11 +5,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ul12.toml
 export PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
 
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract char char-tt char-ss bench-char lib signoff test lef sizing gmin muxfa corners clean
+.PHONY: all setup views extract char bench-char proof lib signoff test lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -30,16 +31,17 @@ lef: views
 extract: views
 	@$(call timed,signoff extract $(CONFIG))
 
-# Liberty at both corners from the extracted cells, one ngspice session each
+# Liberty at both corners from the extracted cells, one ngspice session a slew
 char: extract
-	@$(call timed,$(MAKE) --no-print-directory -j2 char-tt char-ss)
+	@$(call timed,$(PY) -m ulring.char tt ss --jobs $(JOBS))
 
-char-tt char-ss: char-%:
-	$(PY) -m ulring.char $*
-
-# Characterisation alone, one corner after the other on one core
+# Characterisation alone on one core, one session after the other
 bench-char: extract
-	@$(call timed,$(PY) -m ulring.char tt ss --bench)
+	@$(call timed,$(PY) -m ulring.char tt ss --jobs 1 --bench)
+
+# Sampled arcs alone at the characteriser's step and at half of it
+proof: char
+	@$(call timed,$(PY) -m ulring.proof tt ss --jobs $(JOBS))
 
 # Copy freshly built Liberty over the committed files
 lib: char
@@ -49,7 +51,7 @@ signoff: char
 	@$(call timed,signoff run $(CONFIG))
 
 # Tests read the views, extracted netlists and Liberty, so they run after characterisation
-test: char
+test: proof
 	@$(call timed,$(PY) -m pytest -v -s tests)
 	@$(call timed,signoff run $(CONFIG))
 

@@ -113,6 +113,7 @@ BROKEN = {
     "end_missing_first": (drop("char end 0"), "cannot read measure line 'Reset re-loads"),
     "end_missing_last": (drop("char end 1"), "transient 1 has no end line"),
     "char_failed": (stop_after("char unsettled 0 step 2", "char failed 0"), r"did not settle.*node c0yl0_y"),
+    "tran_aborted": (stop_after("char run 0 points 118", "char aborted 1 at 9.6E-05"), "transient 1 stopped at 9.6E-05 s"),
     "leak_missing": (drop("char leak k0s1"), "no leakage for k0s1"),
     "leak_garbled": (replace("char leak k0s0 7.01516e-17", "char leak k0s0 nan"), "cannot read leakage"),
     "count_missing": (drop("char transients"), "no count of transients"),
@@ -370,3 +371,97 @@ def test_ports_read_a_continued_subckt_line(tmp_path):
     assert char.ports(netlist, "ul12_inv_1") == ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
     with pytest.raises(char.CharError, match="no .subckt ul12_buf_2"):
         char.ports(netlist, "ul12_buf_2")
+
+
+# Internal energy takes the leakage over the window off
+
+def test_energy_takes_leakage_off_by_hand():
+    print("char: ul12_inv_1 energy is the supplied energy less the leakage over the window, and the load's share on a rise")
+    plan = tiny_plan()
+    vdd = plan.corner.vdd
+    load = plan.copies[0].load
+    defaults = {"d": 1e-9, "s": 2e-9, "q": 1e-16}
+    meas = {transient: {name: defaults[name[0]] for name in char.measures(plan, transient) if name[0] != "e"}
+            for transient in (0, 1)}
+
+    # Charge drawn from the supply in C, by transient and step: A rises at step 1 (Y falls), falls at step 2 (Y rises)
+    drawn = {(0, 1): 3e-15, (0, 2): 5e-15, (1, 1): 3.4e-15, (1, 2): 5.4e-15}
+    for (transient, step), charge in drawn.items():
+        meas[transient][f"e{transient}_c0yl0_{step}"] = -charge
+
+    # Leakage in W of A low (k0s0) and A high (k0s1), and the windows in s of each step
+    leak = {"k0s0": 2e-11, "k0s1": 3e-11}
+    step_windows = {0: [64e-6, 16e-6, 32e-6], 1: [64e-6, 24e-6, 40e-6]}
+    result = {"meas": meas, "leak": leak}
+
+    # By hand, in J: 0.5 V x charge, less leakage x window (A high after a fall of Y, A low after a rise),
+    # less load x vdd^2 = 2 fF x 0.25 V^2 on a rise
+    #   fall 0: 1.5 fJ - 30 pW x 16 us = 1.02 fJ     fall 1: 1.7 fJ - 30 pW x 24 us = 0.98 fJ
+    #   rise 0: 2.5 fJ - 20 pW x 32 us - 0.5 fJ = 1.36 fJ     rise 1: 2.7 fJ - 20 pW x 40 us - 0.5 fJ = 1.4 fJ
+    assert (vdd, load) == (0.5, 2e-15)
+    fall, rise = [1.02e-15, 0.98e-15], [1.36e-15, 1.4e-15]
+
+    # pytest.approx keeps its absolute tolerance of 1e-12 unless abs is given, so give it
+    cells = char.tables(plan, result, step_windows)
+    arc = cells["ul12_inv_1"]["arcs"][0]
+    assert (arc["pin"], arc["output"], arc["sense"]) == ("A", "Y", "negative_unate")
+    for transient in (0, 1):
+        print(f"  transient {transient}: fall {arc['fall']['energy'][transient][0]:.6e} J, hand {fall[transient]:.6e} J; "
+              f"rise {arc['rise']['energy'][transient][0]:.6e} J, hand {rise[transient]:.6e} J")
+        assert arc["fall"]["energy"][transient] == [pytest.approx(fall[transient], rel=1e-6, abs=0)]
+        assert arc["rise"]["energy"][transient] == [pytest.approx(rise[transient], rel=1e-6, abs=0)]
+
+
+# Sessions of one transient each
+
+def test_sessions_match_one_session(toy, no_models):
+    out, grids = toy
+    tau = RESISTANCE * (CAPACITANCE + max(LOADS))
+    window = max(settle_time(tau, slew) for slew in SLEWS) * 2
+    print("char: two one-transient sessions in parallel give the figures of one session")
+    whole = char.run("tt", [TOY], out, CONFIG, grids(window), log=lambda line: None)
+    split = char.run_sessions(["tt"], [TOY], out, CONFIG, grids(window), log=lambda line: print(f"  {line}"), jobs=2)["tt"]
+    assert split["meas"] == whole["meas"] and split["leak"] == whole["leak"]
+    assert split["windows"] == whole["windows"]
+    assert sorted(path.name for path in (out / "char" / "tt").glob("t*")) == ["t0", "t1"]
+    assert split["transients"] == whole["transients"] and split["points"] == whole["points"]
+
+
+def test_merge_refuses_a_transient_run_twice():
+    part = {"meas": {0: {"d": 1.0}}, "windows": {0: [1.0]}, "leak": {"k0s0": 1e-12}, "transients": 1, "points": 10, "wall": 1.0}
+    with pytest.raises(char.CharError, match="transient 0 was run by two sessions"):
+        char.merge([part, part])
+
+
+def test_merge_refuses_unequal_leakage():
+    first = {"meas": {0: {}}, "windows": {0: [1.0]}, "leak": {"k0s0": 1e-12}, "transients": 1, "points": 10, "wall": 1.0}
+    second = dict(first, meas={1: {}}, windows={1: [1.0]}, leak={"k0s0": 2e-12})
+    with pytest.raises(char.CharError, match="different leakage"):
+        char.merge([first, second])
+
+
+def test_windows_for_each_slew(tmp_path):
+    path = tmp_path / "grids.toml"
+    base = "[run]\ndoublings = 2\nlead_windows = 4\n\n[corner.tt]\nsettle = 0.02\nmax_step_ns = 1000\nslew = [2, 10]\nload = [2]\n"
+    path.write_text(base + "window_ns = [16000, 64000]\n")
+    found = char.settings("tt", path, ["ul12_inv_1"])
+    print(f"char: windows {[found.start_window(transient) for transient in (0, 1)]} s")
+    assert [found.start_window(transient) for transient in (0, 1)] == pytest.approx([16e-6, 64e-6], rel=1e-12, abs=0)
+    for bad in ("[16000]", "[16000, 64000, 128000]", "[64000, 16000]"):
+        path.write_text(base + f"window_ns = {bad}\n")
+        with pytest.raises(char.CharError, match="one window for each slew"):
+            char.settings("tt", path, ["ul12_inv_1"])
+
+
+def test_session_starts_each_slew_from_its_own_window(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text("[run]\ndoublings = 2\nlead_windows = 4\n\n[corner.tt]\nsettle = 0.02\nmax_step_ns = 1000\n"
+                    "slew = [2, 10]\nload = [2]\nwindow_ns = [16000, 64000]\n")
+    corner = char.Corner("tt", "tt", 0.5, 25.0, "lib/ul12__tt_025C_0v50.lib")
+    session = char.plan(corner, char.settings("tt", path, ["ul12_inv_1"]), ["ul12_inv_1"], [1])
+    lines = char.control(session, [])
+    print(f"char: the second slew alone starts at {lines[lines.index('if w1 < 6.4e-05') + 1]}")
+    assert "if w1 < 6.4e-05" in lines and "if w0 < 0.000256" in lines
+    assert "* transient 0" not in lines and "* transient 1" in lines
+    with pytest.raises(char.CharError, match="not among the 2 slews"):
+        char.plan(corner, session.settings, ["ul12_inv_1"], [2])

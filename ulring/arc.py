@@ -13,7 +13,8 @@ from .tech import ROOT, TechError
 NUMBER = char.NUMBER
 
 
-def deck(cell_name, pin, side, edge, slew, load, corner, options, netlist, lead, window, max_step, output=None):
+def deck(cell_name, pin, side, edge, slew, load, corner, options, netlist, lead, window, max_step, output=None,
+         step_share=0.0, grid_start=1e-6):
     """A single copy of the cell: the pin switches once after a lead at the
     side state, and the supply's charge is taken over the window after it."""
     cell = char.CELLS[cell_name]
@@ -42,6 +43,11 @@ def deck(cell_name, pin, side, edge, slew, load, corner, options, netlist, lead,
         else:
             nodes.append("0")
     lines.append(f"x1 {' '.join(nodes)} {cell_name}")
+
+    # Bound the step as the characteriser does
+    if step_share:
+        points = ["0 0"] + char.step_grid(f"{lead:g}", f"{ramp:g}", f"{window:g}", step_share, grid_start, [ramp], window)
+        lines += [f"vg g 0 pwl({' '.join(points)})", "rg g 0 1meg"]
     output = _loaded(outputs, output)
     old, new = outputs[output]
     out_edge = "rise" if new > old else "fall"
@@ -70,16 +76,19 @@ def _loaded(outputs, wanted):
     return switching[0]
 
 
-def measure(cell_name, pin, side, edge, slew, load, corner_name, window, max_step, lead=None,
-            output=None, config=char.CONFIG, out=ROOT / "build"):
-    """Delay, slew and internal energy of one arc, in s and J."""
+def measure(cell_name, pin, side, edge, slew, load, corner_name, window, max_step=None, lead=None,
+            output=None, config=char.CONFIG, out=ROOT / "build", run_settings=None):
+    """Delay, slew and internal energy of one arc, in s and J, at the
+    characteriser's options and step bound unless RUN_SETTINGS says otherwise."""
     corner = char.corners(config)[corner_name]
     options, _ = char.spice_settings(config)
-    options = f"{options} {char.settings(corner_name, char.GRIDS, [cell_name]).options}"
+    run_settings = run_settings or char.settings(corner_name, char.GRIDS, [cell_name])
+    options = f"{options} {run_settings.options}"
+    max_step = max_step if max_step is not None else run_settings.max_step
     netlist = (Path(out) / "extracted" / f"{cell_name}.spice").resolve()
     lead = lead if lead is not None else window
     text, loaded, out_edge = deck(cell_name, pin, side, edge, slew, load, corner, options, netlist, lead, window,
-                                  max_step, output)
+                                  max_step, output, run_settings.step_share, run_settings.grid_start)
     with tempfile.TemporaryDirectory(prefix="arc_", dir=Path(out)) as folder:
         (Path(folder) / "arc.sp").write_text(text)
         run = subprocess.run(["ngspice", "-b", "arc.sp"], cwd=folder, capture_output=True, text=True)
@@ -114,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--output")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--window-ns", type=float, required=True)
-    parser.add_argument("--max-step-ns", type=float, required=True)
+    parser.add_argument("--max-step-ns", type=float, help="default: the characteriser's largest step")
     args = parser.parse_args(argv)
     side = {}
     for item in filter(None, args.side.split(",")):
@@ -122,7 +131,8 @@ def main(argv=None):
         side[name] = int(value)
     try:
         result = measure(args.cell, args.pin, side, args.edge, args.slew_ns * 1e-9, args.load_ff * 1e-15,
-                         args.corner, args.window_ns * 1e-9, args.max_step_ns * 1e-9,
+                         args.corner, args.window_ns * 1e-9,
+                         args.max_step_ns * 1e-9 if args.max_step_ns else None,
                          output=args.output)
     except (char.CharError, TechError) as error:
         print(f"arc: FAILED: {error}", file=sys.stderr)

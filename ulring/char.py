@@ -6,7 +6,8 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .logic import Cell, bits, walk
@@ -16,8 +17,6 @@ from .tech import ROOT, TechError, pdk_root, read_toml
 CONFIG = ROOT / "signoff" / "ul12.toml"
 GRIDS = ROOT / "tech" / "ul12_char.toml"
 
-# First breakpoint after an edge, in share of the step's window
-GRID_START = 1e-4
 
 # Thresholds in share of the supply
 DELAY = 0.5
@@ -102,7 +101,13 @@ class Settings:
     max_step: float
     grids: dict
     options: str = ""
-    grid_ratio: float = 0.0
+    step_share: float = 0.0
+    grid_start: float = 1e-6
+    windows: list = None
+
+    def start_window(self, transient):
+        """The window that a transient starts from, before any doubling."""
+        return self.windows[transient] if self.windows else self.window
 
 
 def settings(corner, path=GRIDS, cells=None):
@@ -112,7 +117,9 @@ def settings(corner, path=GRIDS, cells=None):
     if entry is None:
         raise CharError(f"{path}: no [corner.{corner}] table")
     try:
-        window = float(entry["window_ns"]) * 1e-9
+        listed = isinstance(entry["window_ns"], list)
+        windows = [float(value) * 1e-9 for value in (entry["window_ns"] if listed else [entry["window_ns"]])]
+        window = windows[0]
         grids = {}
         for name in cells or CELLS:
             own = entry.get("cell", {}).get(name, {})
@@ -123,13 +130,41 @@ def settings(corner, path=GRIDS, cells=None):
             grids[name] = Grid(slews, loads)
         result = Settings(float(entry["settle"]), int(run["doublings"]), int(run["lead_windows"]), window,
                           float(entry["max_step_ns"]) * 1e-9, grids, str(run.get("options", "")),
-                          float(entry.get("grid_ratio", 0)))
+                          float(run.get("step_share", 0)), float(run.get("grid_start", 1e-6)), windows)
     except (KeyError, TypeError, ValueError) as error:
         raise CharError(f"{path}: incomplete {corner} settings ({error})") from None
-    if not 0 < result.settle < 0.2 or result.doublings < 0 or result.window <= 0 or result.max_step <= 0 \
-            or result.lead_windows < 1 or result.grid_ratio and not 1 < result.grid_ratio < 2:
-        raise CharError(f"{path}: settle, doublings or window out of range")
+    counts = {len(grid.slews) for grid in grids.values()}
+    if listed and (counts != {len(windows)} or windows != sorted(windows)):
+        raise CharError(f"{path}: {corner} needs one window for each slew, in rising order")
+    if not listed:
+        result.windows = None
+    if not 0 < result.settle < 0.2 or result.doublings < 0 or min(windows) <= 0 or result.max_step <= 0 \
+            or result.lead_windows < 1 or not 0 <= result.step_share < 0.5 or not 0 < result.grid_start < 0.1:
+        raise CharError(f"{path}: settle, doublings, window or step share out of range")
     return result
+
+
+def halved(run_settings):
+    """The same settings at half the step share and half the largest step."""
+    return replace(run_settings, step_share=run_settings.step_share / 2, max_step=run_settings.max_step / 2)
+
+
+def step_grid(edge, ramp, window, share, first, ramps, start):
+    """Breakpoints about an input's 50 % point EDGE + RAMP / 2, each at most SHARE
+    of its distance from that point beyond the last, from the edge to the end of
+    the WINDOW, the nearest at FIRST of the window START. EDGE, RAMP and WINDOW
+    are deck expressions, and RAMPS the values that RAMP takes."""
+    centre, half = f"{edge}+{ramp}/2", max(ramps) / 2
+    points, distance = [], half
+    while distance > first * start:
+        points.append(f"{{{centre}-{ramp}/2*{distance / half:.6g}}} 0")
+        distance /= 1 + share
+    offset = first
+    while True:
+        points.append(f"{{{centre}+{window}*{offset:.6g}}} 0")
+        if offset >= 1:
+            return points
+        offset *= 1 + share
 
 
 def ports(netlist, name):
@@ -182,9 +217,10 @@ class Plan:
     steps: int
     states: dict
     events: list
+    transients: list = None
 
 
-def plan(corner, run_settings, names):
+def plan(corner, run_settings, names, transients=None):
     cells = [CELLS[name] for name in names]
     copies, events, states = [], [], {}
     steps = 0
@@ -207,7 +243,12 @@ def plan(corner, run_settings, names):
             old, new = cell.evaluate(before), cell.evaluate(after)
             event.changes = {name: ("rise" if new[name] else "fall") for name in cell.outputs if old[name] != new[name]}
             events.append(event)
-    return Plan(corner, run_settings, cells, copies, steps, states, events)
+    result = Plan(corner, run_settings, cells, copies, steps, states, events)
+    count = _transients(result)
+    result.transients = list(range(count)) if transients is None else list(transients)
+    if not result.transients or any(not 0 <= transient < count for transient in result.transients):
+        raise CharError(f"transients {result.transients} are not among the {count} slews")
+    return result
 
 
 def state_at(plan, cell, step):
@@ -257,22 +298,28 @@ def deck(plan, netlists, options, init_lines, tail=()):
     lines += [f".temp {_number(corner.temp)}", ""]
 
     # Windows and step times
-    lead = run_settings.window * run_settings.lead_windows
-    lines.append(f".param w0={_number(lead)} " + " ".join(f"w{k}={_number(run_settings.window)}" for k in range(1, plan.steps + 1)))
+    window = run_settings.start_window(plan.transients[0])
+    lead = window * run_settings.lead_windows
+    lines.append(f".param w0={_number(lead)} " + " ".join(f"w{k}={_number(window)}" for k in range(1, plan.steps + 1)))
     lines.append(".param t0=0 " + " ".join(f"t{k + 1}={{t{k}+w{k}}}" for k in range(plan.steps + 1)))
-    first = {cell.name: run_settings.grids[cell.name].slews[0] for cell in plan.cells}
+    first = {cell.name: run_settings.grids[cell.name].slews[plan.transients[0]] for cell in plan.cells}
     lines.append(".param " + " ".join(f"r{index}={_number(_ramp(first[cell.name]))}" for index, cell in enumerate(plan.cells)))
     lines.append("")
 
-    # Time points that grow geometrically after each step's edge
-    if run_settings.grid_ratio:
+    # Breakpoints that bound each step near an output's crossing by a share of its delay, one set
+    # for each slew grid of the cells that switch in that step
+    if run_settings.step_share:
         for step in range(1, plan.steps + 1):
-            points, share = ["0 0"], GRID_START
-            while share < 1:
-                points.append(f"{{t{step}+w{step}*{share:.6g}}} 0")
-                share *= run_settings.grid_ratio
-            lines.append(f"vg{step} g{step} 0 pwl({' '.join(points)})")
-            lines.append(f"rg{step} g{step} 0 1meg")
+            grids = {}
+            for index, cell in enumerate(plan.cells):
+                if any(event.cell == cell.name and event.step == step for event in plan.events):
+                    grids.setdefault(tuple(run_settings.grids[cell.name].slews), index)
+            for slews, index in grids.items():
+                ramps = [_ramp(slews[transient]) for transient in plan.transients]
+                points = ["0 0"] + step_grid(f"t{step}", f"r{index}", f"w{step}", run_settings.step_share,
+                                             run_settings.grid_start, ramps, run_settings.start_window(plan.transients[0]))
+                lines.append(f"vg{step}_{index} g{step}_{index} 0 pwl({' '.join(points)})")
+                lines.append(f"rg{step}_{index} g{step}_{index} 0 1meg")
 
     # Sources, copies and loads
     for index, cell in enumerate(plan.cells):
@@ -365,20 +412,22 @@ def control(plan, init_lines, tail=()):
     steps = plan.steps
     lines = [".control"] + list(init_lines)
     lines.append("save time " + " ".join(_saved(plan)))
-    lines.append(f"let w0 = {_number(run_settings.window * run_settings.lead_windows)}")
-    for k in range(1, steps + 1):
-        lines.append(f"let w{k} = {_number(run_settings.window)}")
     for k in range(steps + 1):
-        lines.append(f"let n{k} = 0")
+        lines += [f"let w{k} = 0", f"let n{k} = 0"]
     lines += ["let transients = 0", "let points = 0", "let failed = 0"]
 
     checks = _checks(plan)
-    count = len(plan.settings.grids[plan.cells[0].name].slews)
-    for transient in range(count):
+    for transient in plan.transients:
         lines.append(f"* transient {transient}")
         for index, cell in enumerate(plan.cells):
             slew = run_settings.grids[cell.name].slews[transient]
             lines.append(f"alterparam r{index} = {_number(_ramp(slew))}")
+
+        # Start from this slew's window unless an earlier slew has doubled past it
+        window = run_settings.start_window(transient)
+        for k in range(steps + 1):
+            start = window * run_settings.lead_windows if k == 0 else window
+            lines += [f"if w{k} < {_number(start)}", f"let w{k} = {_number(start)}", f"alterparam w{k} = $&w{k}", "end"]
         lines += ["reset", "let again = 1", "while again > 0", "let again = 0"]
         lines.append("let t0 = 0")
         for k in range(steps + 1):
@@ -386,6 +435,10 @@ def control(plan, init_lines, tail=()):
         lines.append(f"let tmax = {_number(run_settings.max_step)}")
         lines.append(f"let tstop = t{steps + 1} + w{steps} / 100")
         lines.append("tran $&tmax $&tstop 0 $&tmax")
+
+        # Stop at once when ngspice gave up before the end, whose measures would read a cut run
+        lines += ["let last = time[length(time) - 1]", f"if last < t{steps + 1}",
+                  f'echo "char aborted {transient} at $&last"', "quit 1", "end"]
         lines += ["let transients = transients + 1", "let points = points + length(time)"]
         lines.append(f'echo "char run {transient} points $&points windows" ' + " ".join(f"$&w{k}" for k in range(steps + 1)))
 
@@ -465,7 +518,7 @@ def leak_control(names, vdd):
 
 def parse(text, plan, leak_names):
     """Figures of the session, keyed by meas name, with its counts."""
-    expected = {transient: set(measures(plan, transient)) for transient in range(_transients(plan))}
+    expected = {transient: set(measures(plan, transient)) for transient in plan.transients}
     result = {"meas": {}, "leak": {}, "transients": None, "points": None}
     section = None
     unsettled = []
@@ -496,6 +549,9 @@ def parse(text, plan, leak_names):
             if words[1] == "unsettled":
                 unsettled.append(stripped)
                 continue
+            if words[1] == "aborted":
+                raise CharError(f"line {number}: transient {words[2]} stopped at {words[-1]} s, before its end; "
+                                "see char.err")
             if words[1] == "failed":
                 last = [entry for entry in unsettled if entry.split()[2] == words[2]]
                 raise CharError(f"an output did not settle within {plan.settings.doublings} doublings of its window: "
@@ -546,8 +602,8 @@ def _transients(plan):
     return counts.pop()
 
 
-def write_decks(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS):
-    """Write the session and leakage decks of one corner into OUT/char/CORNER."""
+def write_decks(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, transients=None, folder=None):
+    """Write the session and leakage decks of one corner into FOLDER, by default OUT/char/CORNER."""
     names = names or [name for name in CELLS]
     corner = corners(config).get(corner_name)
     if corner is None:
@@ -557,8 +613,8 @@ def write_decks(corner_name, names=None, out=ROOT / "build", config=CONFIG, grid
     netlists = {name: (Path(out) / "extracted" / f"{name}.spice").resolve() for name in names}
     for name, path in netlists.items():
         ports(path, name)
-    session = plan(corner, run_settings, names)
-    folder = Path(out) / "char" / corner_name
+    session = plan(corner, run_settings, names, transients)
+    folder = Path(folder) if folder else Path(out) / "char" / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     leak_text, leak_names = leak_deck(session, netlists, options)
     (folder / "leak.sp").write_text(leak_text)
@@ -567,10 +623,11 @@ def write_decks(corner_name, names=None, out=ROOT / "build", config=CONFIG, grid
     return session, folder, leak_names
 
 
-def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, log=print):
-    """Write and run the session of one corner; returns the parsed figures."""
-    session, folder, leak_names = write_decks(corner_name, names, out, config, grids)
-    log(f"char {corner_name}: {len(session.copies)} copies, {session.steps} steps, {_transients(session)} transients")
+def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, log=print, transients=None, folder=None):
+    """Write and run one session of a corner; returns the parsed figures."""
+    session, folder, leak_names = write_decks(corner_name, names, out, config, grids, transients, folder)
+    log(f"char {corner_name}: {len(session.copies)} copies, {session.steps} steps, "
+        f"transients {', '.join(str(transient) for transient in session.transients)} of {_transients(session)}")
     start = time.monotonic()
     with open(folder / "char.log", "w") as handle, open(folder / "char.err", "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", "char.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -594,7 +651,57 @@ def run(corner_name, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS,
         raise CharError(f"an operating point fell back to a transient; see {folder / 'char.err'}")
     result["wall"] = wall
     result["session"] = session
+    result["windows"] = windows(output)
     return result
+
+
+def merge(parts):
+    """One corner's figures from sessions that each ran some of its transients."""
+    merged = {"meas": {}, "leak": None, "windows": {}, "transients": 0, "points": 0, "cpu": 0.0}
+    for part in parts:
+        for transient, table in part["meas"].items():
+            if transient in merged["meas"]:
+                raise CharError(f"transient {transient} was run by two sessions")
+            merged["meas"][transient] = table
+            merged["windows"][transient] = part["windows"][transient]
+        if merged["leak"] is None:
+            merged["leak"] = part["leak"]
+        elif merged["leak"] != part["leak"]:
+            raise CharError("two sessions of one corner gave different leakage")
+        merged["transients"] += part["transients"]
+        merged["points"] += part["points"]
+        merged["cpu"] += part["wall"]
+    return merged
+
+
+def run_sessions(corner_names, names=None, out=ROOT / "build", config=CONFIG, grids=GRIDS, log=print, jobs=1):
+    """Run every transient of every corner as a session of its own, JOBS at a
+    time with the longest windows first; returns each corner's merged figures."""
+    names = names or [name for name in CELLS]
+    jobs_list = []
+    for corner_name in corner_names:
+        count = len(settings(corner_name, grids, names).grids[names[0]].slews)
+        jobs_list += [(corner_name, transient) for transient in range(count)]
+    jobs_list.sort(key=lambda job: -job[1])
+    started = {corner_name: time.monotonic() for corner_name in corner_names}
+    finished = {}
+
+    def one(job):
+        corner_name, transient = job
+        folder = Path(out) / "char" / corner_name / f"t{transient}"
+        result = run(corner_name, names, out, config, grids, log, [transient], folder)
+        finished[job] = time.monotonic()
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(jobs_list, pool.map(one, jobs_list)))
+    merged = {}
+    for corner_name in corner_names:
+        own = [job for job in jobs_list if job[0] == corner_name]
+        merged[corner_name] = merge([results[job] for job in sorted(own)])
+        merged[corner_name]["session"] = plan(results[own[0]]["session"].corner, results[own[0]]["session"].settings, names)
+        merged[corner_name]["wall"] = max(finished[job] for job in own) - started[corner_name]
+    return merged
 
 
 # Tables
@@ -663,15 +770,16 @@ def tables(plan, result, step_windows):
             static = leak[cell.name][_state_number(cell, event.after)] * window
             return supplied - static
 
-        # Pin capacitance, charge over swing on the lightest copy
+        # Pin capacitance, charge over swing on the lightest copy at the fastest slew. A slow falling
+        # input of ul12_muxfa_1 sinks the pass devices' fight current for the whole ramp, which at the
+        # top slews is ten to forty times the charge of the pin itself.
         for pin in cell.inputs:
             charges = {"rise": [], "fall": []}
             for event in events:
                 if event.pin != pin:
                     continue
-                for transient in range(count):
-                    charge = result["meas"][transient][f"q{transient}_{first.name}_{event.step}_{pin.lower()}"]
-                    charges[event.edge].append(abs(charge) / vdd)
+                charge = result["meas"][0][f"q0_{first.name}_{event.step}_{pin.lower()}"]
+                charges[event.edge].append(abs(charge) / vdd)
             rise = sum(charges["rise"]) / len(charges["rise"])
             fall = sum(charges["fall"]) / len(charges["fall"])
             entry["capacitance"][pin] = {"rise": rise, "fall": fall}
@@ -695,9 +803,9 @@ def tables(plan, result, step_windows):
                            "whole": len(sides) == len(all_sides)}
                     for edge in ("rise", "fall"):
                         chosen = [event for event in group if event.changes[output] == edge]
-                        delay, slew, power, picked = [], [], [], []
+                        delay, slew, power, picked, spans = [], [], [], [], []
                         for transient in range(count):
-                            row_delay, row_slew, row_power, row_picked = [], [], [], []
+                            row_delay, row_slew, row_power, row_picked, row_span = [], [], [], [], []
                             for copy in loaded:
                                 candidates = []
                                 for event in chosen:
@@ -708,38 +816,41 @@ def tables(plan, result, step_windows):
                                     spent /= len(event.changes)
                                     side = dict(_side(event, pin))
                                     candidates.append((result["meas"][transient][f"d{key}"],
-                                                       result["meas"][transient][f"s{key}"], spent, side))
+                                                       result["meas"][transient][f"s{key}"], spent, side,
+                                                       step_windows[transient][event.step]))
                                 worst = slowest(candidates)
                                 row_delay.append(worst[0])
                                 row_slew.append(worst[1])
                                 row_power.append(sum(candidate[2] for candidate in candidates) / len(candidates))
                                 row_picked.append(worst[3])
+                                row_span.append(worst[4])
                             delay.append(row_delay)
                             slew.append(row_slew)
                             power.append(row_power)
                             picked.append(row_picked)
-                        arc[edge] = {"delay": delay, "slew": slew, "energy": power, "side": picked}
+                            spans.append(row_span)
+                        arc[edge] = {"delay": delay, "slew": slew, "energy": power, "side": picked, "window": spans}
                     entry["arcs"].append(arc)
 
         cells[cell.name] = entry
     return cells
 
 
-def characterise(corner_name, out=ROOT / "build", config=CONFIG, grids=GRIDS, names=None, log=print):
-    """Run one corner and write its Liberty file into OUT/lib."""
-    result = run(corner_name, names, out, config, grids, log)
-    session = result["session"]
-    folder = Path(out) / "char" / corner_name
-    step_windows = windows((folder / "char.log").read_text())
-    cells = tables(session, result, step_windows)
-    (folder / "tables.json").write_text(json.dumps(cells, indent=1) + "\n")
-    text = liberty.library_text(session.corner, cells, liberty.areas())
-    target = Path(out) / "lib" / Path(session.corner.lib).name
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    log(f"char {corner_name}: {result['transients']} transients, {result['points']} time points, "
-        f"{result['wall']:.0f} s; wrote {target}")
-    return result
+def characterise(corner_names, out=ROOT / "build", config=CONFIG, grids=GRIDS, names=None, log=print, jobs=1):
+    """Run the corners and write their Liberty files into OUT/lib."""
+    results = run_sessions(corner_names, names, out, config, grids, log, jobs)
+    for corner_name, result in results.items():
+        session = result["session"]
+        folder = Path(out) / "char" / corner_name
+        cells = tables(session, result, result["windows"])
+        (folder / "tables.json").write_text(json.dumps(cells, indent=1) + "\n")
+        text = liberty.library_text(session.corner, cells, liberty.areas())
+        target = Path(out) / "lib" / Path(session.corner.lib).name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        log(f"char {corner_name}: {result['transients']} transients, {result['points']} time points, "
+            f"{result['cpu']:.0f} s of ngspice, {result['wall']:.0f} s wall; wrote {target}")
+    return results
 
 
 def main(argv=None):
@@ -747,20 +858,18 @@ def main(argv=None):
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--config", default=str(CONFIG))
-    parser.add_argument("--bench", action="store_true", help="print each corner's counts and wall time")
+    parser.add_argument("--jobs", type=int, default=1, help="sessions at a time, one ngspice thread each")
+    parser.add_argument("--bench", action="store_true", help="print each corner's counts and times")
     args = parser.parse_args(argv)
-    rows = []
     try:
-        for corner_name in args.corners:
-            result = characterise(corner_name, Path(args.out), Path(args.config))
-            rows.append((corner_name, result["transients"], result["points"], result["wall"]))
+        results = characterise(args.corners, Path(args.out), Path(args.config), jobs=args.jobs)
     except (CharError, TechError, liberty.LibertyError) as error:
         print(f"char: FAILED: {error}", file=sys.stderr)
         return 1
     if args.bench:
-        print(f"{'corner':8} {'transients':>10} {'time points':>12} {'wall (s)':>9}")
-        for corner_name, transients, points, wall in rows:
-            print(f"{corner_name:8} {transients:10d} {points:12d} {wall:9.0f}")
+        print(f"{'corner':8} {'transients':>10} {'time points':>12} {'ngspice (s)':>12} {'wall (s)':>9}  jobs {args.jobs}")
+        for corner_name, result in results.items():
+            print(f"{corner_name:8} {result['transients']:10d} {result['points']:12d} {result['cpu']:12.0f} {result['wall']:9.0f}")
     return 0
 
 

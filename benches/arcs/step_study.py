@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# Step study of one case of a sign-off arcs deck
+
+import argparse
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+DELAY = 0.5
+LOW, HIGH = 0.2, 0.8
+
+
+def cases(text):
+    """The header of the deck and each case: its alter lines and its tran line."""
+    lines = text.splitlines()
+    start = lines.index(".control")
+    head = lines[:start + 1] + [line for line in lines[start + 1:] if line.startswith(("set ", "save "))]
+    found, pending = [], []
+    for line in lines[start + 1:]:
+        if line.startswith("alter "):
+            pending.append(line)
+        elif line.startswith("tran "):
+            found.append((pending, line))
+            pending = []
+    if not found:
+        raise SystemExit("step_study: the deck holds no tran line")
+    return head, found
+
+
+def crossing(time, values, level, rising):
+    """Time of the first crossing of LEVEL in the given sense."""
+    past = values >= level if rising else values <= level
+    if not past.any() or past[0]:
+        raise SystemExit(f"step_study: no {'rising' if rising else 'falling'} crossing of {level:g} V")
+    index = int(np.argmax(past))
+    return time[index - 1] + (level - values[index - 1]) * (time[index] - time[index - 1]) / (values[index] - values[index - 1])
+
+
+def measure(head, case, divisor, input_node, output_node, vdd, folder):
+    alters, tran = case
+    words = tran.split()
+    step, stop, start, largest = (float(word) for word in words[1:5])
+    deck = head + alters + [f"tran {step:g} {stop:.12g} {start:g} {largest / divisor:g}",
+                            f"wrdata wave.txt v({input_node}) v({output_node})", "quit", ".endc", ".end"]
+    (folder / "study.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0 or not (folder / "wave.txt").is_file():
+        raise SystemExit(f"step_study: ngspice stopped with code {run.returncode}")
+    data = np.loadtxt(folder / "wave.txt", ndmin=2)
+    if data.shape[1] != 3:
+        raise SystemExit(f"step_study: wave.txt holds {data.shape[1]} columns, not time and two nodes")
+    time, driven, output = data[:, 0], data[:, 1], data[:, 2]
+    in_rising, out_rising = driven[-1] > driven[0], output[-1] > output[0]
+    delay = crossing(time, output, DELAY * vdd, out_rising) - crossing(time, driven, DELAY * vdd, in_rising)
+    low, high = (LOW, HIGH) if out_rising else (HIGH, LOW)
+    transition = crossing(time, output, high * vdd, out_rising) - crossing(time, output, low * vdd, out_rising)
+    return largest / divisor, len(time), delay, transition
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="step_study.py")
+    parser.add_argument("deck", help="an arcs deck of build/signoff/NAME/models/CELL/CORNER")
+    parser.add_argument("case", type=int, help="the case's place among the deck's tran lines, from 0")
+    parser.add_argument("input")
+    parser.add_argument("output")
+    parser.add_argument("--vdd", type=float, default=0.5)
+    parser.add_argument("--divisors", default="1,10,100,1000")
+    args = parser.parse_args(argv)
+    head, found = cases(Path(args.deck).read_text())
+    if not 0 <= args.case < len(found):
+        raise SystemExit(f"step_study: the deck holds {len(found)} cases")
+    print(f"step_study: {args.deck} case {args.case}: {' '.join(found[args.case][0])}")
+    for divisor in (float(value) for value in args.divisors.split(",")):
+        with tempfile.TemporaryDirectory(prefix="step_study_") as folder:
+            largest, points, delay, transition = measure(head, found[args.case], divisor, args.input, args.output,
+                                                         args.vdd, Path(folder))
+        print(f"step_study: largest step {largest * 1e6:.4g} us, {points} points: delay {delay * 1e6:.5g} us, "
+              f"transition {transition * 1e6:.5g} us")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
