@@ -1,5 +1,6 @@
 # Liberty figures against a deck of their own
 
+import json
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ from ulring import arc, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "ul12__tt_025C_0v50.lib"
+LIBS = {"tt": "ul12__tt_025C_0v50.lib", "ss": "ul12__ss_n40C_0v50.lib"}
 NETLIST = ROOT / "build" / "extracted" / "ul12_inv_1.spice"
 
 # Middle of the tt grid of ul12_inv_1
@@ -55,3 +57,56 @@ def test_inverter_against_own_deck(inverter, edge):
     assert result["delay"] * 1e9 == pytest.approx(delay, rel=0.03)
     assert result["slew"] * 1e9 == pytest.approx(transition, rel=0.03)
     assert result["energy"] * 1e15 == pytest.approx(energy, rel=0.15)
+
+
+# Top rows of every table, which the sign-off's arcs check never samples
+
+TOP_CASES = [(corner, cell, output) for corner in ("tt", "ss")
+             for cell, output in (("ul12_inv_1", "Y"), ("ul12_buf_2", "X"), ("ul12_nand2_1", "Y"),
+                                  ("ul12_muxfa_1", "SUM"), ("ul12_muxfa_1", "COUT"))]
+
+
+def _slowest_top(tables, cell, output):
+    """The arc and output edge with the slowest transition at the top slew and load."""
+    found = []
+    for item in tables[cell]["arcs"]:
+        if item["output"] != output:
+            continue
+        for edge in ("rise", "fall"):
+            found.append((item[edge]["slew"][-1][-1], item, edge))
+    if not found:
+        pytest.fail(f"{cell} has no arc to {output}")
+    return max(found, key=lambda entry: entry[0])[1:]
+
+
+@pytest.mark.parametrize("corner,cell,output", TOP_CASES, ids=lambda value: str(value))
+def test_top_entry_against_own_deck(corner, cell, output):
+    tables_path = ROOT / "build" / "char" / corner / "tables.json"
+    if not tables_path.is_file():
+        pytest.fail(f"{tables_path} must exist; run make char first")
+    tables = json.loads(tables_path.read_text())
+    item, edge = _slowest_top(tables, cell, output)
+    entry = tables[cell]
+    slew, load = entry["slews"][-1], entry["loads"][-1]
+    side = item[edge]["side"][-1][-1]
+    window = item[edge]["window"][-1][-1]
+    in_edge = edge if item["sense"] == "positive_unate" else ("fall" if edge == "rise" else "rise")
+
+    # Read the same entry of the committed Liberty file
+    library = liberty.read(ROOT / "lib" / LIBS[corner])
+    cell_group = next(group for group in library.find("cell") if group.arguments[0] == cell)
+    pin = next(group for group in cell_group.find("pin") if group.arguments[0] == output)
+    when = [group for group in pin.find("timing") if group.attributes.get("related_pin") == item["pin"]
+            and group.attributes.get("timing_sense") == item["sense"]]
+    assert len(when) == 1
+    delay = when[0].find(f"cell_{edge}")[0].value("values")[-1][-1] * 1e-9
+    transition = when[0].find(f"{edge}_transition")[0].value("values")[-1][-1] * 1e-9
+
+    print(f"check: {cell} {item['pin']} {in_edge} -> {output} {edge} at {corner}, {slew * 1e9:g} ns and "
+          f"{load * 1e15:g} fF, side {side}, window {window * 1e9:g} ns")
+    result = arc.measure(cell, item["pin"], side, in_edge, slew, load, corner, window, output=output)
+    print(f"check: delay {delay * 1e9:.5g} ns in Liberty, {result['delay'] * 1e9:.5g} ns alone; "
+          f"transition {transition * 1e9:.5g} against {result['slew'] * 1e9:.5g} ns")
+    assert result["edge"] == edge and result["settled"]
+    assert result["delay"] == pytest.approx(delay, rel=0.05, abs=0)
+    assert result["slew"] == pytest.approx(transition, rel=0.05, abs=0)

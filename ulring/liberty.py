@@ -123,6 +123,8 @@ def _cell(cell_name, entry, areas_um2):
                 f"      rise_capacitance : {_format(capacitance['rise'] / CAP)};",
                 f"      fall_capacitance : {_format(capacitance['fall'] / CAP)};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        if entry["arcs"]:
+            out.append(f"      max_transition : {_format(entry['slews'][-1] / TIME)};")
         out.append("    }")
     for pin, function in entry["outputs"].items():
         out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',

@@ -10,7 +10,7 @@ rectangles.
 ## Building and testing
 
 You need the tools of the SKY130 flow on `PATH` (Magic, Netgen, KLayout,
-ngspice, Icarus Verilog), the kit in `$PDK_ROOT`, and the `signoff` command.
+ngspice, Icarus Verilog, Yosys), the kit in `$PDK_ROOT`, and the `signoff` command.
 
 ```
 make test
@@ -33,17 +33,22 @@ ul12_inv_1 and fails unless `signoff/ul12.toml` states the value that it
 chooses (design review R3).
 
 `make char` characterises the extracted cells at tt 25 C and ss -40 C, both
-at 0.5 V, in one ngspice session per corner (the two corners run in
-parallel), and writes `build/lib/ul12__tt_025C_0v50.lib` and
-`build/lib/ul12__ss_n40C_0v50.lib`. `make test` runs it before pytest, and
-the sign-off compares the committed `lib/` files with these. After a change
-that moves the tables, run `make lib` to copy them over `lib/` and then
-`python3 -m ulring.specify` to write the `specify` delays of
-`verilog/ul12.v` from them. `make bench-char` runs the two corners one after
-the other and prints the count of transients, the count of time points and
-the wall time of each (see `doc/characterisation.rst`).
-`python3 -m ulring.arc` simulates one arc of one cell in a deck of its own,
-which is how the tables are checked by hand.
+at 0.5 V, and writes `build/lib/ul12__tt_025C_0v50.lib` and
+`build/lib/ul12__ss_n40C_0v50.lib`. Each input slew of each corner is an
+ngspice session of its own, and `JOBS` of them (the number of cores by
+default) run at a time. `make proof` then simulates a sample of arcs alone at
+the characteriser's step and at half of it, and fails naming any delay or
+transition that moves by more than 1 %. `make test` runs both before pytest,
+and the sign-off compares the committed `lib/` files with the built ones.
+After a change that moves the tables, run `make lib` to copy them over `lib/`
+and then `python3 -m ulring.specify` to write the `specify` delays of
+`verilog/ul12.v` from them. `make bench-char` runs every session one after
+the other on one core and prints each corner's transients, time points and
+times (see `doc/characterisation.rst`). `python3 -m ulring.arc` simulates
+one arc of one cell in a deck of its own, which is how the tables are
+checked by hand, and `python3 -m ulring.limits LIB` checks that every input's
+max_transition and every output's max_capacitance reach the library's own
+transitions and input capacitances.
 
 `make muxfa` runs the ul12_muxfa_1 sizing benches at tt and ss on the chosen
 widths and prints each rule's margin, and `make corners` runs them over five
@@ -51,6 +56,24 @@ process sections and three temperatures (see `doc/muxfa_sizing.rst`). The
 extracted cell is held to the same rules by the sign-off benches `chain_a0`,
 `chain_a1` and `restore` (see `doc/muxfa_chain.rst`). After you edit
 `benches/chain/make_chain.py`, run it to write the chain decks again.
+
+## Using the library
+
+`verilog/ul12.v` holds the functional models with their `specify` delays.
+Define `USE_POWER_PINS` for netlists that carry VPWR, VGND, VPB and VNB.
+
+Yosys maps additions onto ul12_muxfa_1 with `synth/ul12_fa_map.v`, which
+ripples the carry through CIN. From the project's root,
+
+```
+yosys -p "read_verilog DESIGN.v; hierarchy -top TOP; script synth/ul12_synth.ys"
+```
+
+writes `build/synth/ul12_netlist.v`. The Liberty tables time one adder from
+an ideal ramp, and a run of adders with each COUT on the next CIN behaves as
+one RC line, so such runs are timed by the chain benches, which cover 16
+adders. `python3 -m ulring.chains NETLIST.v` lists every longer run and
+every carry loop, and exits 1 if it finds one.
 
 ## Sign-off
 
@@ -88,10 +111,11 @@ must place ul12_tap_1 in every row at most 2 x 14 um apart.
 
 | folder | contents |
 |---|---|
-| ulring/ | geometry core, writers, rule checker and cell generators |
-| tech/ | template, layer table and rule table |
+| ulring/ | geometry core, writers, rule checker, cell generators, characteriser and netlist checks |
+| tech/ | template, layer table, rule table and characterisation grids |
 | cells/ | hand-written schematics |
 | verilog/ | functional models with generated `specify` delays |
+| synth/ | Yosys map and script for ul12 |
 | lef/ | committed LEF, rebuilt and compared by sign-off |
 | lib/ | committed Liberty, rebuilt and compared by sign-off |
 | benches/ | ngspice benches for sizing, the design-review cases and the ul12_buf_2 ring |
