@@ -42,59 +42,138 @@ cell with two outputs once for each load on each output, the other output
 being left open. Every copy has its own supply source and a 0 V source in
 each input, so that its supply charge and input charge are measured alone.
 
-One transient runs for each input slew. After it, the output of every copy
-must lie within 1 % of the supply of its rail at the end of every step (a
-node beyond its rail counts as settled). The window of each step that missed
-is doubled and the transient is run again, up to six times, after which the
-session stops with the step, node and level that missed. The windows carry
-over from one slew to the next. Delays, transitions and charges are then
-taken by ``meas`` and parsed by ``char.parse``, which refuses a missing,
-repeated or unreadable line. The same session then loads a second circuit,
-one copy of every cell in every input state with VGND at -0.5 V, so that the
-measured supply sits at 0 V, and takes the leakage from its operating point.
-A session in which any operating point fell back to ngspice's transient
-search fails.
+Each input slew is a session of its own, run single-threaded in
+``build/char/CORNER/tN``, and ``make char`` runs ``JOBS`` sessions at a time
+(the number of cores by default), the slowest slews first. After the
+transient, the output of every copy must lie within 1 % (tt) or 2 % (ss) of
+the supply of its rail at the end of every step (a node beyond its rail
+counts as settled). The window of each step that missed is doubled and the
+transient is run again, up to six times, after which the session stops with
+the step, node and level that missed. Each slew starts from a window of its
+own, given in ``tech/ul12_char.toml``. A session whose transient stops short
+of its end (ngspice's "timestep too small") fails at once. Delays,
+transitions and charges are then taken by ``meas`` and parsed by
+``char.parse``, which refuses a missing, repeated or unreadable line. The
+same session then loads a second circuit, one copy of every cell in every
+input state with VGND at -0.5 V, so that the measured supply sits at 0 V,
+and takes the leakage from its operating point. Every session of a corner
+must give the same leakage, and a session in which any operating point fell
+back to ngspice's transient search fails.
 
-The simulator options come from the [spice] section of ``signoff/ul12.toml``
-(gmin 2e-18 S and chgtol 1e-20 C, see design review R3), followed by
-``trtol=1 reltol=1e-4`` from ``tech/ul12_char.toml``. Those two are needed
-because the 80 % point of a SUM rise from CIN lies on the plateau that the
-nfet pass device delivers before the keeper lifts the node, where a step
-error moves the crossing by microseconds at tt. At ss the step control still
-lets a step jump across an inverter's edge (a 9 us transition came out at
-36 us under a 500 us step limit), so the ss deck lays breakpoints after the
-edge of every step, the first at 1e-4 of the window and each 8 % further on
-than the last.
+Integration
+-----------
+
+The simulator options come from the [spice] section of
+``signoff/ul12.toml`` (gmin 2e-18 S and chgtol 1e-20 C, see design review
+R3), followed by ``method=gear reltol=1e-3 trtol=0.15`` from
+``tech/ul12_char.toml`` and, at ss, ``abstol=1e-16``. The abstol matters
+most. Newton's iteration stops once every current is within abstol, and
+ngspice's default of 1 pA is far above the femtoamperes that charge a pass
+node of ul12_muxfa_1 at ss -40 C, so the slow A to SUM rise came out at a
+time that moved with the step. At tt the default serves, and a tighter
+abstol stopped sessions with a time step too small at the 2 ns edges
+(1e-17 A at 15 ns, 1e-16 A at 2 ns).
+
+Breakpoints bound the time step. For each step of the timeline they lie on
+both sides of the inputs' 50 % point, the nearest 1e-5 of the window from
+it and each at most 8 % further from it than the last, from the start of the
+ramp to the end of the window. A time step near an output's crossing then
+spans no more than 8 % of that arc's own delay, however long the window. The
+largest step is 1 us at tt and 2 ms at ss.
+
+``benches/arcs/settings_study.py`` simulates eight arcs alone at the
+characteriser's settings with the step share and the largest step divided by
+1, 2 and 8, and prints how far each delay and transition moves. The table
+gives the largest move of the two slow ss arcs of ul12_muxfa_1 (A rising, B
+and CIN low, into SUM) under three settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - 0.5 us, 5 fF: delay, transition
+     - 10 us, 2 fF: delay, transition
+   * - ``trtol=1 reltol=1e-4``, no breakpoints (the former settings)
+     - 19.8 %, 60.0 %
+     - 43.9 %, 91.3 %
+   * - gear, default abstol, breakpoints
+     - 3.6 %, 1.3 %
+     - 3.9 %, 5.8 %
+   * - gear, abstol 1e-16, breakpoints (the present ss settings)
+     - 0.2 %, 0.4 %
+     - 0.3 %, 0.6 %
+
+Under the former settings a 32 ms ramp into ul12_buf_2 at ss moved too
+(delay 35 %, transition 138 %), while with the present ones no delay or
+transition of the eight arcs moves by more than 0.6 %. The tt plateau of a
+SUM rise from CIN and the 61 ns COUT fall from A, which once set
+``reltol=1e-4`` and ``trtol=1``, move by 0.06 % and 0.05 %.
+``tests/test_proof.py`` holds both cases within 1 % of a converged run
+(breakpoints 0.5 % apart, reltol 1e-5).
+
+Proof
+-----
+
+``make proof`` (``python3 -m ulring.proof tt ss``) runs after
+``make char`` in ``make test``. It simulates a sample of arcs alone with
+``ulring.arc`` at the characteriser's settings and again at half the step
+share and half the largest step, and fails naming every arc whose delay or
+transition moves by more than 1 %. The sample holds the arcs listed in
+``tech/ul12_char.toml`` (the two slow ss arcs above, the tt plateau and the
+COUT fall) and, at each corner, the four table entries with the smallest
+ratio of delay to window and the four with the smallest ratio of transition
+to delay, taken from ``build/char/CORNER/tables.json``.
 
 Grids
 -----
 
-The grids are chosen for each corner and cell in ``tech/ul12_char.toml``.
-Slews are 20 % to 80 % and loads are the total output capacitance.
+The grids are chosen for each corner in ``tech/ul12_char.toml``. Slews are
+20 % to 80 % and loads are the total output capacitance. Every cell has the
+same slews, so that one set of breakpoints serves each step.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - cells
      - slews
      - loads
+     - starting windows
    * - tt
-     - inv_1, buf_2, nand2_1
-     - 2, 10, 40, 150, 600 ns
-     - 0.5, 2, 5, 10, 20 fF (buf_2: 1, 4, 10, 20, 40 fF)
+     - 2, 15, 100, 700, 6000, 100000 ns
+     - 0.5, 2, 6, 18, 45 fF (buf_2: 1, 4, 12, 30, 60 fF)
+     - 64 us, 128 us at 6 us, 512 us at 100 us
+   * - ss
+     - 0.2, 1.5, 10, 70, 600, 32000 us
+     - as at tt
+     - 32 ms, 64 ms at 600 us, 256 ms at 32 ms
+
+The grids let the library drive itself. Each input's top slew reaches the
+slowest output transition of any cell at its max_capacitance, and each
+output's top load reaches the largest input capacitance of the library plus
+10 fF. Both limits are written into the Liberty files at the edges of the
+grids, so that OpenSTA flags a slew or load beyond them rather than
+extrapolating. ``python3 -m ulring.limits`` checks both against the file's
+own tables and pins, and ``tests/test_limits.py`` runs it on the committed
+files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest input capacitance
+     - slowest transition at max_capacitance
    * - tt
-     - muxfa_1
-     - 5, 25, 100, 400, 1600 ns
-     - 0.5, 2, 5, 10, 20 fF
+     - 32.1 fF (A of ul12_muxfa_1, falling)
+     - 88.8 us
    * - ss
-     - inv_1, buf_2, nand2_1
-     - 0.2, 1, 4, 15, 60 us
-     - as at tt
-   * - ss
-     - muxfa_1
-     - 0.5, 2.5, 10, 40, 160 us
-     - as at tt
+     - 29.1 fF
+     - 28.9 ms
+
+The slowest transition is that of SUM of ul12_muxfa_1 rising from CIN, which
+passes the input's edge through a channel, so it grows with the input slew
+(at 45 fF and tt, 36.6 us from a 1.6 us slew, 57 us from 40 us and 83 us from
+90 us). It stays below the slew from about 80 us at tt and 27 ms at ss, which
+sets the top slews.
 
 Liberty contents
 ----------------
@@ -115,8 +194,8 @@ that slew and load, and its transition is taken from the same side state.
      - taken as
    * - pin capacitance
      - input charge over the supply voltage, on the copy with the smallest load,
-       averaged over every switching of that pin at every slew (rise and fall
-       apart, and their mean)
+       at the fastest slew, averaged over every switching of that pin (rise
+       and fall apart, and their mean)
    * - leakage
      - supply current times the supply, for every input state, and their
        mean as ``cell_leakage_power``
@@ -133,56 +212,64 @@ one at the smallest load.
 Figures
 -------
 
-The middle entry of each grid (the third slew and the third load), from the
-committed files.
+The entry at the fourth slew and third load of each table, from the
+committed files, which is also the entry of the ``specify`` delays.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - arc
-     - tt rise / fall
-     - ss rise / fall
+     - tt rise / fall (700 ns)
+     - ss rise / fall (70 us)
    * - ul12_inv_1
      - A to Y
-     - 126.9 / 41.0 ns
-     - 14.9 / 3.56 us
+     - 522 / 400 ns
+     - 60.1 / 41.7 us
    * - ul12_buf_2
-     - A to X
-     - 149.1 / 129.4 ns
-     - 15.7 / 13.9 us
+     - A to X (12 fF)
+     - 551 / 499 ns
+     - 58.2 / 57.4 us
    * - ul12_nand2_1
      - A to Y
-     - 130.5 / 59.9 ns
-     - 15.4 / 4.56 us
+     - 526 / 416 ns
+     - 60.5 / 42.7 us
    * - ul12_muxfa_1
      - CIN to COUT
-     - 1.59 / 0.090 us
-     - 0.97 / 0.0085 ms
+     - 1.63 / 0.446 us
+     - 0.992 / 0.0456 ms
    * - ul12_muxfa_1
      - A to COUT
-     - 2.77 / 0.53 us
-     - 1.26 / 0.055 ms
+     - 3.33 / 0.875 us
+     - 1.34 / 0.0944 ms
    * - ul12_muxfa_1
      - B to COUT
-     - 14.6 / 13.4 us
-     - 5.56 / 5.54 ms
+     - 14.8 / 14.0 us
+     - 6.45 / 5.59 ms
    * - ul12_muxfa_1
      - A to SUM, slowest sense
-     - 20.8 / 16.2 us
-     - 9.21 / 6.32 ms
+     - 20.2 / 16.7 us
+     - 10.3 / 6.71 ms
 
-The pin capacitance of ul12_muxfa_1 is 24.3 fF on A, 10.1 fF on B and
-16.7 fF on CIN at tt, against 2.1 fF for ul12_inv_1. Its leakage is 6.7 to
-9.4 pW at tt and about 1 fW at ss.
+The pin capacitance of ul12_muxfa_1 is 24.4 fF on A, 9.5 fF on B and
+15.4 fF on CIN at tt, against 2.2 fF for ul12_inv_1. Its leakage is 6.7 to
+9.4 pW at tt and 0.5 to 1.4 fW at ss.
 
-``make bench-char`` runs the two corners one after the other on one core.
-Its run on commit b90fd65 printed the following, and the files it wrote
-equal the committed ones. In four CI runs of ``make char``, with the two
-corners on separate cores and the same counts of time points, each corner
-took between 444 s and 632 s. The last run (commit d9021d5) was over the
-budget of 10 minutes a corner at both corners, which stands in
-``signoff/pending``.
+A falling A, B or CIN of ul12_muxfa_1 at a slow slew sinks the current of the
+pass devices' fight for as long as the ramp lasts. In the sessions of the
+committed tables, the lightest copy's A drew the charge of 466 fF at tt
+(100 us) and of 1004 fF at ss (32 ms) in its worst side state, against
+62 fF and 54 fF at the fastest slew. The pin capacitance is therefore taken
+at the fastest slew, and a slow driver of such an input sees the difference
+as extra load.
+
+Time
+----
+
+Before this change each corner was one session of five transients. The
+table gives the run of ``python3 -m ulring.char tt`` and ``ss`` at commit
+1c36c23 on this machine, the two corners side by side, against the present
+run, whose twelve sessions ran eight at a time.
 
 .. list-table::
    :header-rows: 1
@@ -190,33 +277,51 @@ budget of 10 minutes a corner at both corners, which stands in
    * - corner
      - transients
      - time points
+     - ngspice time
      - wall time
-   * - tt
+   * - tt, before
      - 5
      - 47,957
-     - 592 s
-   * - ss
+     - 230 s
+     - 230 s
+   * - ss, before
      - 5
      - 71,550
-     - 545 s
+     - 234 s
+     - 234 s
+   * - tt, now
+     - 6
+     - {TT_POINTS}
+     - {TT_CPU}
+     - {TT_WALL}
+   * - ss, now
+     - 6
+     - {SS_POINTS}
+     - {SS_CPU}
+     - {SS_WALL}
 
 Checks
 ------
 
-``signoff run signoff/ul12.toml --only liberty,logic,arcs`` on these files
-passes liberty (86 items) and logic (29 items), and 276 of the 311 arcs
-items. Every tt item passes, and so does every item of ul12_inv_1,
-ul12_buf_2 and ul12_nand2_1 at ss. The 35 that miss are ss items of
-ul12_muxfa_1, all but one on arcs from A or B, and they stand in
-``signoff/pending``. Those arcs end in a fight between a pass device and a
-keeper that resolves so slowly at ss -40 C that its outcome moves with the
-step control. The deck of ``python3 -m ulring.arc`` gave 6.5 ms and 10.1 ms
-for the same A to SUM rise (B and CIN low, 0.5 us slew, 5 fF) with
-breakpoints 10 % and 2 % apart.
+``signoff run signoff/ul12.toml --only liberty,logic,arcs,rebuilt`` on
+these files passes liberty (86 items), logic (29 items) and rebuilt (4
+items), and 344 of the 348 arcs items. Every item of ul12_muxfa_1 passes at
+both corners. The four that miss are the 32 ms slew into ul12_buf_2 (A to X
+rise, 1 fF) and into B of ul12_nand2_1 (Y fall, 2 fF) at ss, delay and
+transition each. The check simulates those with a largest step of 5.34 ms,
+a tenth of the ramp, and steps over the output's edge (0.5 ms for
+ul12_buf_2). ``benches/arcs/step_study.py`` runs the check's own deck with
+its largest step cut tenfold and a hundredfold, and it then lands on the
+table (ul12_buf_2 delay 15.5 us, 2.084 ms, 2.100 ms against the table's
+2.099 ms). These four stand in ``signoff/pending`` as 'tool:' rows, and
+``tests/test_char_check.py`` simulates the same entries in a deck of its own.
 
-``tests/test_char_check.py`` runs ul12_inv_1 alone in the deck of
-``ulring/arc.py`` at the middle of the tt grid (40 ns, 5 fF) and compares it
-with the committed table.
+The sign-off never samples the top slew row against its max_capacitance, so
+``tests/test_char_check.py`` also runs the top entry (top slew, top load) of
+every cell at both corners in the deck of ``ulring/arc.py``. Each of the ten
+lies within 0.1 % of its table, against a bar of 5 %. The same file runs
+ul12_inv_1 at the 100 ns slew and 6 fF of the tt grid and compares delay,
+transition and energy.
 
 .. list-table::
    :header-rows: 1
@@ -225,20 +330,20 @@ with the committed table.
      - Liberty
      - own deck
    * - Y rise delay
-     - 126.9 ns
-     - 127.4 ns
+     - 176.1 ns
+     - 176.1 ns
    * - Y rise transition
-     - 124.4 ns
-     - 124.5 ns
+     - 143.7 ns
+     - 143.7 ns
    * - Y rise energy
-     - 0.504 fJ
-     - 0.503 fJ
+     - 0.496 fJ
+     - 0.497 fJ
    * - Y fall delay
-     - 40.95 ns
-     - 40.93 ns
+     - 84.33 ns
+     - 84.33 ns
    * - Y fall energy
-     - -0.027 fJ
-     - -0.028 fJ
+     - -0.034 fJ
+     - -0.035 fJ
 
 The fall energy is negative because the rising input returns charge to the
 supply through the gate to drain capacitance.
@@ -246,9 +351,10 @@ supply through the gate to drain capacitance.
 gmin
 ----
 
-The ss corner was characterised a second time with gmin at 1e-15 S in a copy
-of the configuration (``python3 -m ulring.char ss --config COPY --out
-/tmp/g15``, 578 s) and compared with the committed tables.
+At commit 1c36c23, with the former integration settings, the ss corner was
+characterised a second time with gmin at 1e-15 S in a copy of the
+configuration (``python3 -m ulring.char ss --config COPY --out /tmp/g15``,
+578 s) and compared with the tables of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -274,12 +380,22 @@ of the configuration (``python3 -m ulring.char ss --config COPY --out
      - 4524 aW
      - 71 %
 
-The restoring cells keep their delays, but gmin at 1e-15 S sets their
-leakage. The delays of ul12_muxfa_1 move as far as they do because its slow
-arcs at ss are the ill-conditioned ones of the previous section.
+The restoring cells kept their delays, but gmin at 1e-15 S set their
+leakage. The delays of ul12_muxfa_1 moved as far as they did because its
+slow ss arcs were then the unconverged ones of the section on integration.
+The comparison has not been repeated with the present settings.
 
 Limits
 ------
+
+The proof runs twenty arcs at half the step, and no other arc is run that
+way. The present settings need about {CPU_TOTAL} of ngspice time for both
+corners, so a machine with two cores spends about {TWO_CORES} on ``make char``
+alone.
+
+The sign-off's chain, restore and gmin benches run with the [spice] options
+alone, that is with ngspice's default abstol of 1 pA. Their ss figures have
+not been checked against a tighter abstol.
 
 Windows are doubled for each step of the shared timeline, so one slow arc
 lengthens that step for every cell, and the leakage subtracted from its

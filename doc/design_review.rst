@@ -407,3 +407,105 @@ ul12_inv_1 is worked by hand: (0.055 + 0.17 + 0.04) um x (1.10 + 0.42) um =
 0.4028 um\ :sup:`2`. The wrong-order mutant of ``Row.draw`` that reverses the
 list of pieces leaves every written file unchanged, and only
 ``test_contacted_diffusion_carries_its_contacts_net`` sees it.
+
+Review of the landed library
+----------------------------
+
+This review used the library as landed with Yosys and OpenSTA, simulated the
+slow ss arcs of ul12_muxfa_1 in decks of their own, and drew 40 mutants of
+``ulring`` (seed 20261221). Each fault was reproduced before its repair, and
+each is now held by what the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - fault
+     - repair
+     - covered by
+   * - L1
+     - The ss tables of ul12_muxfa_1 skipped a real creep. An A to SUM rise
+       (0.5 us, B and CIN low, 5 fF) converges to 10.1 ms with a transition
+       of 3.9 ms, and the committed table read 6.62 ms and 62 us at 10 us
+       and 2 fF, where the sign-off's re-simulation gave 9.33 ms and
+       3.16 ms. 35 ss items missed, under one pending row that covered every
+       ss item of the cell.
+     - The characteriser integrates with gear at abstol 1e-16, whose default
+       of 1 pA let Newton stop on femtoampere currents, and breakpoints about
+       each input's 50 % point bound the step by 8 % of each arc's delay
+       (``doc/characterisation.rst``). The wildcard row is gone.
+     - ``make proof`` in ``make test``, which fails naming an arc that moves
+       by more than 1 % at half the step, with its tests in
+       ``tests/test_proof.py``. ``benches/arcs/settings_study.py`` for the
+       settings. The arcs check of ``signoff run`` passes every item of
+       ul12_muxfa_1 at both corners.
+   * - L2
+     - No input had a max_transition, and the grids stopped below the
+       library's own pins: COUT's max_capacitance of 20 fF against 23.9 fF
+       on CIN, A of ul12_muxfa_1 at 33.7 fF against 20 fF on ul12_inv_1, and
+       SUM rising in up to 20.6 us against a top slew of 1.6 us at tt.
+       OpenSTA flagged every COUT to CIN connection and extrapolated the
+       rising COUT slew to 7951 ns without a message.
+     - Every cell has the same six slews and five loads a corner, reaching
+       100 us and 45 fF at tt and 32 ms and 45 fF at ss. Every input carries
+       max_transition and every output max_capacitance at the grid edges.
+       Pin capacitance is taken at the fastest slew, because a slow falling
+       input of ul12_muxfa_1 sinks its pass devices' fight current.
+       ``python3 -m ulring.chains`` lists every COUT to CIN run longer than
+       the 16 stages of the chain benches.
+     - ``tests/test_limits.py`` (each limit just past its edge, the largest
+       and slowest figure in either cell, the committed files),
+       ``tests/test_char_check.py`` (the top entry of every cell's tables at
+       both corners in a deck of its own, within 5 %),
+       ``tests/test_chains.py`` (runs of 16 and 17, fan-out, loops, a buffer,
+       positional and aliased nets, refused netlists) and
+       ``tests/test_synth.py`` (mapped 16- and 17-bit adders).
+   * - L3
+     - ``verilog/ul12.v`` had no supply ports, while the Liberty has pg_pins
+       and the LEF supply pins.
+     - Every model has VPWR, VGND, VPB and VNB after its signal pins under
+       ``USE_POWER_PINS``, as the kit's models do, and an output is x unless
+       VPWR is 1 and VGND is 0.
+     - ``tests/test_verilog.py`` simulates every cell in both forms and
+       checks the port order against the schematics.
+   * - L4
+     - A behavioural 16-bit adder mapped to scattered gates, because abc
+       never picks a multi-output cell and Yosys's carry unit builds a
+       Brent-Kung tree: 109 cells and 1563 um\ :sup:`2` in the review, and
+       195 ul12_inv_1 and ul12_nand2_1 (1098 um\ :sup:`2`) with
+       ``synth/ul12_synth.ys`` less its map line. A carry on B is about ten
+       times slower than one on CIN.
+     - ``synth/ul12_fa_map.v`` ripples each addition through $fa cells and
+       maps them to ul12_muxfa_1 with the carry on CIN, run by
+       ``synth/ul12_synth.ys`` before Yosys's own techmap.
+     - ``tests/test_synth.py``: the adder maps to exactly 16 ul12_muxfa_1
+       (750.72 um\ :sup:`2`) chained COUT to CIN and equals its source on 205
+       vectors; subtraction, signed and constant operands and a 3-bit $fa
+       equal theirs.
+   * - L5
+     - ``tests/test_specify.py`` skipped when iverilog or yosys was missing.
+     - The tests that need a tool fail with its name, and ``.ci/run`` checks
+       for yosys with the other tools.
+     - ``tests/test_specify.py``, ``tests/test_verilog.py``,
+       ``tests/test_synth.py``.
+   * - L6
+     - Six mutants of ``ulring`` changed behaviour and passed pytest: the
+       tap's lower nsdm starting at -5 nm, a strap that touches its track
+       refused, ``mag.text`` without a layer table, ``Cell.bounds`` (called
+       by nothing), the internal energy adding the leakage, and
+       ``liberty.areas`` reading the wrong group.
+     - ``Cell.bounds`` is removed. The others are caught as the last column
+       says, each case run on a copy with its mutant, where it fails.
+     - ``tests/test_template.py`` (no implant or lvtn shape outside any
+       cell's box, and every n-well the template's rectangle),
+       ``tests/test_generators.py`` (a strap at its track's edge and 5 nm
+       short on either side), ``tests/test_mag.py``,
+       ``tests/test_char.py::test_energy_takes_leakage_off_by_hand`` and
+       ``tests/test_liberty_read.py``.
+
+The energy case compares with ``abs=0``, because pytest.approx keeps an
+absolute tolerance of 1e-12 unless told otherwise, which no femtojoule or
+attowatt figure can fail. Three older tests had the same blind spot
+(``tests/test_gmin.py``, ``tests/test_sizing.py``, ``tests/test_gds.py``)
+and now compare in the same way.

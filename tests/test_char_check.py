@@ -65,42 +65,35 @@ TOP_CASES = [(corner, cell, output) for corner in ("tt", "ss")
              for cell, output in (("ul12_inv_1", "Y"), ("ul12_buf_2", "X"), ("ul12_nand2_1", "Y"),
                                   ("ul12_muxfa_1", "SUM"), ("ul12_muxfa_1", "COUT"))]
 
-
-def _slowest_top(tables, cell, output):
-    """The arc and output edge with the slowest transition at the top slew and load."""
-    found = []
-    for item in tables[cell]["arcs"]:
-        if item["output"] != output:
-            continue
-        for edge in ("rise", "fall"):
-            found.append((item[edge]["slew"][-1][-1], item, edge))
-    if not found:
-        pytest.fail(f"{cell} has no arc to {output}")
-    return max(found, key=lambda entry: entry[0])[1:]
+# Entries whose re-simulation by the arcs check is too coarse (signoff/pending): corner, cell, pin, output edge, load index
+TOOL_CASES = [("ss", "ul12_buf_2", "A", "rise", 0), ("ss", "ul12_nand2_1", "B", "fall", 1)]
 
 
-@pytest.mark.parametrize("corner,cell,output", TOP_CASES, ids=lambda value: str(value))
-def test_top_entry_against_own_deck(corner, cell, output):
-    tables_path = ROOT / "build" / "char" / corner / "tables.json"
-    if not tables_path.is_file():
-        pytest.fail(f"{tables_path} must exist; run make char first")
-    tables = json.loads(tables_path.read_text())
-    item, edge = _slowest_top(tables, cell, output)
-    entry = tables[cell]
-    slew, load = entry["slews"][-1], entry["loads"][-1]
-    side = item[edge]["side"][-1][-1]
-    window = item[edge]["window"][-1][-1]
+def _tables(corner):
+    path = ROOT / "build" / "char" / corner / "tables.json"
+    if not path.is_file():
+        pytest.fail(f"{path} must exist; run make char first")
+    return json.loads(path.read_text())
+
+
+def _against_own_deck(corner, cell, item, edge, column):
+    """One entry of the top slew row in Liberty against ulring.arc, within 5 %."""
+    entry = _tables(corner)[cell]
+    slew, load = entry["slews"][-1], entry["loads"][column]
+    side = item[edge]["side"][-1][column]
+    window = item[edge]["window"][-1][column]
     in_edge = edge if item["sense"] == "positive_unate" else ("fall" if edge == "rise" else "rise")
+    output = item["output"]
 
     # Read the same entry of the committed Liberty file
     library = liberty.read(ROOT / "lib" / LIBS[corner])
     cell_group = next(group for group in library.find("cell") if group.arguments[0] == cell)
     pin = next(group for group in cell_group.find("pin") if group.arguments[0] == output)
-    when = [group for group in pin.find("timing") if group.attributes.get("related_pin") == item["pin"]
-            and group.attributes.get("timing_sense") == item["sense"]]
-    assert len(when) == 1
-    delay = when[0].find(f"cell_{edge}")[0].value("values")[-1][-1] * 1e-9
-    transition = when[0].find(f"{edge}_transition")[0].value("values")[-1][-1] * 1e-9
+    timing = [group for group in pin.find("timing") if group.attributes.get("related_pin") == item["pin"]
+              and group.attributes.get("timing_sense") == item["sense"]]
+    assert len(timing) == 1
+    delay = timing[0].find(f"cell_{edge}")[0].value("values")[-1][column] * 1e-9
+    transition = timing[0].find(f"{edge}_transition")[0].value("values")[-1][column] * 1e-9
 
     print(f"check: {cell} {item['pin']} {in_edge} -> {output} {edge} at {corner}, {slew * 1e9:g} ns and "
           f"{load * 1e15:g} fF, side {side}, window {window * 1e9:g} ns")
@@ -110,3 +103,20 @@ def test_top_entry_against_own_deck(corner, cell, output):
     assert result["edge"] == edge and result["settled"]
     assert result["delay"] == pytest.approx(delay, rel=0.05, abs=0)
     assert result["slew"] == pytest.approx(transition, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("corner,cell,output", TOP_CASES, ids=lambda value: str(value))
+def test_top_entry_against_own_deck(corner, cell, output):
+    # Take the arc and edge with the slowest transition at the top slew and load
+    found = [(item[edge]["slew"][-1][-1], item, edge) for item in _tables(corner)[cell]["arcs"]
+             if item["output"] == output for edge in ("rise", "fall")]
+    if not found:
+        pytest.fail(f"{cell} has no arc to {output}")
+    _, item, edge = max(found, key=lambda entry: entry[0])
+    _against_own_deck(corner, cell, item, edge, -1)
+
+
+@pytest.mark.parametrize("corner,cell,pin,edge,column", TOOL_CASES, ids=lambda value: str(value))
+def test_entry_the_arcs_check_steps_over(corner, cell, pin, edge, column):
+    item = next(item for item in _tables(corner)[cell]["arcs"] if item["pin"] == pin and edge in item)
+    _against_own_deck(corner, cell, item, edge, column)

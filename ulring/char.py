@@ -129,7 +129,7 @@ def settings(corner, path=GRIDS, cells=None):
                 raise CharError(f"{path}: {corner} grid of {name} must rise strictly")
             grids[name] = Grid(slews, loads)
         result = Settings(float(entry["settle"]), int(run["doublings"]), int(run["lead_windows"]), window,
-                          float(entry["max_step_ns"]) * 1e-9, grids, str(run.get("options", "")),
+                          float(entry["max_step_ns"]) * 1e-9, grids, " ".join(filter(None, (str(run.get("options", "")), str(entry.get("options", ""))))),
                           float(run.get("step_share", 0)), float(run.get("grid_start", 1e-6)), windows)
     except (KeyError, TypeError, ValueError) as error:
         raise CharError(f"{path}: incomplete {corner} settings ({error})") from None
