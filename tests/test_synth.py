@@ -3,14 +3,14 @@
 import json
 import random
 import re
-import shutil
-import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from ulring import chains, liberty
+
+from cases.commands import need, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -21,19 +21,6 @@ VERILOG = ROOT / "verilog" / "ul12.v"
 LIBERTY = ROOT / "lib" / "ul12__tt_025C_0v50.lib"
 SEED = 14
 RANDOM_VECTORS = 200
-
-
-def need(*tools):
-    """Fail, never skip, when a tool is missing."""
-    for tool in tools:
-        if not shutil.which(tool):
-            pytest.fail(f"{tool} is not on PATH, and this test needs it")
-
-
-def run(command, cwd=None):
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=cwd)
-    assert result.returncode == 0, f"{' '.join(map(str, command))} exited {result.returncode}:\n{result.stdout[-3000:]}\n{result.stderr}"
-    return result.stdout
 
 
 def synthesise(tmp_path, source, top, script=SCRIPT):

@@ -2,8 +2,6 @@
 
 import json
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,25 +9,14 @@ import pytest
 from ulring import liberty
 from ulring.logic import Expression, bits
 
+from cases.commands import need, run
+
 ROOT = Path(__file__).resolve().parent.parent
 VERILOG = ROOT / "verilog" / "ul12.v"
 LIBERTY = ROOT / "lib" / "ul12__tt_025C_0v50.lib"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 LEVELS = {"VPWR": "1'b1", "VGND": "1'b0", "VPB": "1'b1", "VNB": "1'b0"}
 FORMS = {"plain": [], "power pins": ["-DUSE_POWER_PINS"]}
-
-
-def need(*tools):
-    """Fail, never skip, when a tool is missing."""
-    for tool in tools:
-        if not shutil.which(tool):
-            pytest.fail(f"{tool} is not on PATH, and this test needs it")
-
-
-def run(command, cwd=None):
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=cwd)
-    assert result.returncode == 0, f"{' '.join(map(str, command))} exited {result.returncode}:\n{result.stdout}\n{result.stderr}"
-    return result.stdout
 
 
 @pytest.fixture(scope="module")
