@@ -465,3 +465,14 @@ def test_session_starts_each_slew_from_its_own_window(tmp_path):
     assert "* transient 0" not in lines and "* transient 1" in lines
     with pytest.raises(char.CharError, match="not among the 2 slews"):
         char.plan(corner, session.settings, ["ul12_inv_1"], [2])
+
+
+def test_corner_options_follow_the_run_options(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text('[run]\ndoublings = 2\nlead_windows = 4\noptions = "method=gear"\n\n'
+                    '[corner.tt]\nsettle = 0.02\nwindow_ns = 16000\nmax_step_ns = 1000\nslew = [2, 10]\nload = [2]\n\n'
+                    '[corner.ss]\noptions = "abstol=1e-16"\nsettle = 0.02\nwindow_ns = 16000\nmax_step_ns = 1000\n'
+                    'slew = [2, 10]\nload = [2]\n')
+    found = {corner: char.settings(corner, path, ["ul12_inv_1"]).options for corner in ("tt", "ss")}
+    print(f"char: options {found}")
+    assert found == {"tt": "method=gear", "ss": "method=gear abstol=1e-16"}

@@ -17,7 +17,6 @@ from .tech import ROOT, TechError, pdk_root, read_toml
 CONFIG = ROOT / "signoff" / "ul12.toml"
 GRIDS = ROOT / "tech" / "ul12_char.toml"
 
-
 # Thresholds in share of the supply
 DELAY = 0.5
 SLEW_LOW = 0.2
@@ -128,8 +127,9 @@ def settings(corner, path=GRIDS, cells=None):
             if len(slews) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)) or not loads:
                 raise CharError(f"{path}: {corner} grid of {name} must rise strictly")
             grids[name] = Grid(slews, loads)
+        options = " ".join(filter(None, (str(run.get("options", "")), str(entry.get("options", "")))))
         result = Settings(float(entry["settle"]), int(run["doublings"]), int(run["lead_windows"]), window,
-                          float(entry["max_step_ns"]) * 1e-9, grids, " ".join(filter(None, (str(run.get("options", "")), str(entry.get("options", ""))))),
+                          float(entry["max_step_ns"]) * 1e-9, grids, options,
                           float(run.get("step_share", 0)), float(run.get("grid_start", 1e-6)), windows)
     except (KeyError, TypeError, ValueError) as error:
         raise CharError(f"{path}: incomplete {corner} settings ({error})") from None
