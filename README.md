@@ -69,7 +69,10 @@ ripples the carry through CIN. From the project's root,
 yosys -p "read_verilog DESIGN.v; hierarchy -top TOP; script synth/ul12_synth.ys"
 ```
 
-writes `build/synth/ul12_netlist.v`. The Liberty tables time one adder from
+writes `build/synth/ul12_netlist.v`. Every bit with a variable operand becomes
+one adder, so an addition of a constant takes about twice the area that gates
+would (`add_const` of `tests/cases/arith.v`: 674 against 366 um2 without the
+map). The Liberty tables time one adder from
 an ideal ramp, and a run of adders with each COUT on the next CIN behaves as
 one RC line, so such runs are timed by the chain benches, which cover 16
 adders. `python3 -m ulring.chains NETLIST.v` lists every longer run and
@@ -118,6 +121,6 @@ must place ul12_tap_1 in every row at most 2 x 14 um apart.
 | synth/ | Yosys map and script for ul12 |
 | lef/ | committed LEF, rebuilt and compared by sign-off |
 | lib/ | committed Liberty, rebuilt and compared by sign-off |
-| benches/ | ngspice benches for sizing, the design-review cases and the ul12_buf_2 ring |
+| benches/ | ngspice benches for sizing, the design-review cases, the ul12_buf_2 ring and the characterisation settings |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design notes |
