@@ -71,8 +71,8 @@ yosys -p "read_verilog DESIGN.v; hierarchy -top TOP; script synth/ul12_synth.ys"
 
 writes `build/synth/ul12_netlist.v`. Every bit with a variable operand becomes
 one adder, so an addition of a constant takes about twice the area that gates
-would (`add_const` of `tests/cases/arith.v`: 674 against 366 um2 without the
-map). The Liberty tables time one adder from
+would (`add_const` of `tests/cases/arith.v` through `synth/ul12_synth.ys`
+gives 674 um2, and 366 um2 without its map line). The Liberty tables time one adder from
 an ideal ramp, and a run of adders with each COUT on the next CIN behaves as
 one RC line, so such runs are timed by the chain benches, which cover 16
 adders. `python3 -m ulring.chains NETLIST.v` lists every longer run and
