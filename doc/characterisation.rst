@@ -85,7 +85,9 @@ largest step is 1 us at tt and 2 ms at ss.
 characteriser's settings with the step share and the largest step divided by
 1, 2 and 8, and prints how far each delay and transition moves. The table
 gives the largest move of the two slow ss arcs of ul12_muxfa_1 (A rising, B
-and CIN low, into SUM) under three settings.
+and CIN low, into SUM) under three settings, the first two run with
+``--options "trtol=1 reltol=1e-4" --share 0`` and
+``--options "method=gear reltol=1e-3 trtol=0.15"``.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ and CIN low, into SUM) under three settings.
    * - settings
      - 0.5 us, 5 fF: delay, transition
      - 10 us, 2 fF: delay, transition
-   * - ``trtol=1 reltol=1e-4``, no breakpoints (the former settings)
+   * - ``trtol=1 reltol=1e-4``, no breakpoints (the former options)
      - 19.8 %, 60.0 %
      - 43.9 %, 91.3 %
    * - gear, default abstol, breakpoints
@@ -107,7 +109,7 @@ Under the former settings a 32 ms ramp into ul12_buf_2 at ss moved too
 (delay 35 %, transition 138 %), while with the present ones no delay or
 transition of the eight arcs moves by more than 0.6 %. The tt plateau of a
 SUM rise from CIN and the 61 ns COUT fall from A, which once set
-``reltol=1e-4`` and ``trtol=1``, move by 0.06 % and 0.05 %.
+``reltol=1e-4`` and ``trtol=1``, move by 0.15 % and 0.20 %.
 ``tests/test_proof.py`` holds both cases within 1 % of a converged run
 (breakpoints 0.5 % apart, reltol 1e-5).
 
@@ -268,8 +270,11 @@ Time
 
 Before this change each corner was one session of five transients. The
 table gives the run of ``python3 -m ulring.char tt`` and ``ss`` at commit
-1c36c23 on this machine, the two corners side by side, against the present
-run, whose twelve sessions ran eight at a time.
+1c36c23 on this machine, the two corners side by side, against ``make char``
+in the CI run of commit 584c7bf on a clean clone, whose twelve sessions ran
+eight at a time and wrote files equal to the committed ones. The wall time of
+a corner runs from the start of all sessions to the end of its last one, and
+the stage took 417 s against its budget of 10 minutes on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -291,14 +296,14 @@ run, whose twelve sessions ran eight at a time.
      - 234 s
    * - tt, now
      - 6
-     - {TT_POINTS}
-     - {TT_CPU}
-     - {TT_WALL}
+     - 262,537
+     - 1025 s
+     - 331 s
    * - ss, now
      - 6
-     - {SS_POINTS}
-     - {SS_CPU}
-     - {SS_WALL}
+     - 344,859
+     - 1369 s
+     - 417 s
 
 Checks
 ------
@@ -389,8 +394,8 @@ Limits
 ------
 
 The proof runs twenty arcs at half the step, and no other arc is run that
-way. The present settings need about {CPU_TOTAL} of ngspice time for both
-corners, so a machine with two cores spends about {TWO_CORES} on ``make char``
+way. The present settings need about 40 minutes (2394 s) of ngspice time for both
+corners, so a machine with two cores spends about 20 minutes on ``make char``
 alone.
 
 The sign-off's chain, restore and gmin benches run with the [spice] options

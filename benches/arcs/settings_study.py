@@ -41,7 +41,9 @@ def main(argv=None):
                        step_share=args.share if args.share is not None else base.step_share)
         for divisor in divisors:
             jobs.append((case, replace(base, step_share=base.step_share / divisor, max_step=base.max_step / divisor)))
-    print(f"study: options {jobs[0][1].options!r}, step share {jobs[0][1].step_share:g}, divisors {args.divisors}")
+    for corner in sorted({case[0] for case in CASES}):
+        first = next(settings for case, settings in jobs if case[0] == corner)
+        print(f"study: {corner} options {first.options!r}, step share {first.step_share:g}, divisors {args.divisors}")
 
     def one(job):
         case, settings = job
