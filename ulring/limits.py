@@ -50,7 +50,7 @@ def figures(library):
 
 
 def _timed_inputs(cell):
-    """Inputs that some output's timing names, with the slew axes of those tables."""
+    """Inputs that some output's timing names, with the top slew of each of their tables."""
     found = {}
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
