@@ -460,7 +460,9 @@ each is now held by what the last column names.
        both corners in a deck of its own, within 5 %),
        ``tests/test_chains.py`` (runs of 16 and 17, fan-out, loops, a buffer,
        positional and aliased nets, refused netlists) and
-       ``tests/test_synth.py`` (mapped 16- and 17-bit adders).
+       ``tests/test_synth.py`` (mapped 16- and 17-bit adders, and OpenSTA on
+       the 16-bit one, which flags no limit at tt and ss and flags a load or
+       slew past either).
    * - L3
      - ``verilog/ul12.v`` had no supply ports, while the Liberty has pg_pins
        and the LEF supply pins.

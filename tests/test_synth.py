@@ -241,3 +241,37 @@ def test_mapped_adder_against_the_chain_benches(tmp_path, width, code):
     found = chains.main([str(netlist)])
     print(f"  adder{width}: the chain check exits {found}")
     assert found == code
+
+
+STA = """read_liberty {liberty}
+read_verilog {netlist}
+link_design adder16
+create_clock -name v -period {period}
+set_input_delay 0 -clock v [all_inputs]
+set_output_delay 0 -clock v [all_outputs]
+set_input_transition {slew} [all_inputs]
+set_load {load} [all_outputs]
+report_check_types -max_capacitance -max_slew -violators
+puts "sta done"
+"""
+
+
+@pytest.mark.parametrize("corner, slew, load, flagged", [("tt", 100, 6, False), ("ss", 30000, 6, False),
+                                                         ("tt", 100, 50, True), ("tt", 150, 6, True)],
+                         ids=["tt", "ss", "tt_load_past_limit", "tt_slew_past_limit"])
+def test_opensta_on_the_mapped_adder(tmp_path, corner, slew, load, flagged):
+    need("sta")
+    netlist = tmp_path / "adder16_mapped.v"
+    netlist.write_text(synthesise(tmp_path, CASES / "adder16.v", "adder16"))
+    liberty_file = ROOT / "lib" / ("ul12__tt_025C_0v50.lib" if corner == "tt" else "ul12__ss_n40C_0v50.lib")
+
+    # Slews in the library's unit of 1 ns and loads in fF, a period far beyond any path
+    script = tmp_path / "sta.tcl"
+    script.write_text(STA.format(liberty=liberty_file, netlist=netlist, period=1e9, slew=slew * 1000, load=load))
+    printed = run(["sta", "-no_init", "-exit", str(script)])
+    violations = [line for line in printed.splitlines() if "VIOLATED" in line]
+    print(f"  {corner}, {slew} us input slew, {load} fF on the outputs: {len(violations)} violations")
+    for line in violations[:4]:
+        print(f"    {line.strip()}")
+    assert "sta done" in printed and "Warning" not in printed and "Error" not in printed
+    assert bool(violations) == flagged

@@ -10,7 +10,7 @@ rectangles.
 ## Building and testing
 
 You need the tools of the SKY130 flow on `PATH` (Magic, Netgen, KLayout,
-ngspice, Icarus Verilog, Yosys), the kit in `$PDK_ROOT`, and the `signoff` command.
+ngspice, Icarus Verilog, Yosys, OpenSTA), the kit in `$PDK_ROOT`, and the `signoff` command.
 
 ```
 make test
