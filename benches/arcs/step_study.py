@@ -2,12 +2,17 @@
 # Step study of one case of a sign-off arcs deck
 
 import argparse
+import importlib.util
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+spec = importlib.util.spec_from_file_location("waves", Path(__file__).resolve().parent.parent / "muxfa" / "waves.py")
+waves = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(waves)
 
 DELAY = 0.5
 LOW, HIGH = 0.2, 0.8
@@ -32,11 +37,10 @@ def cases(text):
 
 def crossing(time, values, level, rising):
     """Time of the first crossing of LEVEL in the given sense."""
-    past = values >= level if rising else values <= level
-    if not past.any() or past[0]:
+    found = [at for at, sense in waves.crossings(time, values, level) if sense == (1 if rising else -1)]
+    if not found:
         raise SystemExit(f"step_study: no {'rising' if rising else 'falling'} crossing of {level:g} V")
-    index = int(np.argmax(past))
-    return time[index - 1] + (level - values[index - 1]) * (time[index] - time[index - 1]) / (values[index] - values[index - 1])
+    return found[0]
 
 
 def measure(head, case, divisor, input_node, output_node, vdd, folder):
