@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract char bench-char proof lib signoff test lef sizing gmin muxfa corners clean
+.PHONY: all setup views extract char bench-char proof lib block signoff test lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -47,11 +47,24 @@ proof: char
 lib: char
 	cp build/lib/ul12__*.lib lib/
 
-signoff: char
+# Place and route ul12_demo on ul12site, write its GDS and its netlists after routing
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+block: views
+	@$(call timed,$(PY) -m ulring.block settings \
+	  && { BLOCK_THREADS=$(JOBS) openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 \
+	       || { tail -n 5 build/block/flow.log; false; }; } \
+	  && tail -n 1 build/block/flow.log \
+	  && $(PY) block/merge_gds.py \
+	  && { magic -dnull -noconsole -rcfile $(MAGICRC) block/extract.tcl > build/block/extract.log 2>&1 \
+	       || { tail -n 5 build/block/extract.log; false; }; } \
+	  && $(PY) -m ulring.block netlist \
+	  && $(PY) benches/block/add4.py --ports)
+
+signoff: char block
 	@$(call timed,signoff run $(CONFIG))
 
-# Tests read the views, extracted netlists and Liberty, so they run after characterisation
-test: proof
+# Tests read the views, extracted netlists, Liberty and the routed block, so they run after these
+test: proof block
 	@$(call timed,$(PY) -m pytest -v -s tests)
 	@$(call timed,signoff run $(CONFIG))
 
