@@ -79,7 +79,7 @@ check_placement -verbose
 set_routing_layers -signal met1-met4
 global_route -verbose
 detailed_route \
-    -output_drc [file join $out_dir route_drc.rpt] -or_seed 1 -verbose 0
+    -output_drc [file join $out_dir route_drc.rpt] -or_seed 1 -verbose 1
 
 set violations [detailed_route_num_drvs]
 if {$violations != 0} {

@@ -77,32 +77,54 @@ def routed_netlist(parsed, template=None, root=ROOT):
     template = template or Template()
     supplies = {template.power: template.power, template.ground: template.ground,
                 **{pin: getattr(template, role) for pin, role in WELLS.items()}}
-    names, nodes = {}, {}
+    names, merged = {}, {}
 
     def node(text):
+        if text in merged:
+            return merged[text]
         kind, owner, pin = parsed.node(text)
         name = node_name(owner) if kind == "port" else node_name(f"{owner}.{pin}")
         if names.setdefault(name, (kind, owner, pin)) != (kind, owner, pin):
             raise BlockError(f"two nodes would both be named {name}")
         return name
 
-    # Join each net's pins through its resistors, or into one node where it has none
+    # Make a net without resistors one node, the caps on its pins and inner nodes included
+    for net in parsed.nets.values():
+        if net.resistors:
+            continue
+        own = {text for _, text, _, _ in net.pins}
+        own |= {text for first, second, _ in net.caps for text in (first, second)
+                if text and parsed.node(text)[:2] == ("inner", net.name)}
+        name = node_name(net.name)
+        kind = "port" if net.name in parsed.ports else "net"
+        if names.setdefault(name, (kind, net.name, None)) != (kind, net.name, None):
+            raise BlockError(f"two nodes would both be named {name}")
+        merged.update(dict.fromkeys(own, name))
+
+    # Join each net's pins through its resistors
     elements, pins = [], {}
     for net in parsed.nets.values():
-        joined = {}
-        if not net.resistors:
-            for _, text, _, _ in net.pins:
-                joined[text] = node_name(net.name)
+        groups = {}
+
+        def find(text):
+            while groups.get(text, text) != text:
+                text = groups[text]
+            return text
+
         for first, second, ohms in net.resistors:
             elements.append(f"R{len(elements) + 1} {node(first)} {node(second)} {ohms:.6g}")
-        reached = {text for first, second, _ in net.resistors for text in (first, second)}
+            groups.setdefault(first, first)
+            groups.setdefault(second, second)
+            groups[find(first)] = find(second)
+        texts = [text for _, text, _, _ in net.pins]
+        if net.resistors:
+            for text in texts:
+                if text not in groups or find(text) != find(texts[0]):
+                    raise BlockError(f"net {net.name}: {text} is not joined to the rest of the net")
         for kind, text, _, _ in net.pins:
-            if net.resistors and text not in reached:
-                raise BlockError(f"net {net.name}: {text} is not joined to the rest of the net")
-            name = joined.get(text) or node(text)
             if kind == "*I":
                 owner, pin = text.rsplit(":", 1)
-                pins[(parsed.name(owner), pin)] = name
+                pins[(parsed.name(owner), pin)] = node(text)
 
     # Ground caps, and each coupling cap once although both nets list it
     seen = set()

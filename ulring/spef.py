@@ -1,5 +1,6 @@
 # SPEF reader for routed-block parasitics
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -54,6 +55,8 @@ def _number(text, scale, where):
         value = float(text)
     except ValueError:
         raise SpefError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SpefError(f"{where}: {text!r} is not a number")
     if value < 0:
         raise SpefError(f"{where}: negative value {text}")
     return value * scale

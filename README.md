@@ -50,6 +50,13 @@ checked by hand, and `python3 -m ulring.limits LIB` checks that every input's
 max_transition and every output's max_capacitance reach the library's own
 transitions and input capacitances.
 
+`make block` places and routes ul12_demo, a small block of every row cell
+(`block/ul12_demo.v`), on ul12site with OpenROAD (`block/flow.tcl`), merges
+the cells' GDS into `build/block/ul12_demo.gds` with KLayout and writes its
+netlists after routing. It takes about 10 seconds, stops naming any cell
+whose LEF macro or GDS is missing, and runs before the sign-off, whose
+`routed` check and `block_add4` benches read it (see `doc/block.rst`).
+
 `make muxfa` runs the ul12_muxfa_1 sizing benches at tt and ss on the chosen
 widths and prints each rule's margin, and `make corners` runs them over five
 process sections and three temperatures (see `doc/muxfa_sizing.rst`). The
