@@ -86,6 +86,12 @@ if {$violations != 0} {
     fail "the detailed router left $violations violations ([file join $out_dir route_drc.rpt])"
 }
 
+# Stop on any antenna violation, which the sign-off's routed check leaves out
+set antennas [check_antennas -report_file [file join $out_dir antenna.rpt]]
+if {$antennas != 0} {
+    fail "check_antennas found $antennas violations ([file join $out_dir antenna.rpt])"
+}
+
 # Wiring parasitics from the kit's typical RC rules, for the addition bench
 define_process_corner -ext_model_index 0 typical
 extract_parasitics -ext_model_file $rc_rules

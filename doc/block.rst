@@ -53,7 +53,8 @@ the cores) against a budget of 5 minutes. It takes these steps:
    placement at a density of 0.5, detailed placement and
    ``filler_placement`` with ul12_fill_2 and ul12_fill_1 follow, then global
    and detailed routing on met1 to met4. The flow stops unless the detailed
-   router ends with no violation. It writes ``ul12_demo.odb``, ``.def``,
+   router ends with no violation and ``check_antennas`` finds none, with the
+   antenna rules of the kit's technology LEF and the cells' antenna figures. It writes ``ul12_demo.odb``, ``.def``,
    ``.nl.v`` and ``.spef`` into ``build/block``.
 3. ``block/merge_gds.py`` reads the DEF with KLayout, maps each LEF layer to
    the kit's GDS numbers from ``tech/sky130_layers.toml``, puts each cell's
@@ -82,7 +83,9 @@ and ``ul12_demo.gds``. The ``routed`` check finds every row cell placed as it
 is now drawn, and the GDS clean in Magic's and KLayout's DRC and equal to the
 database in LVS (145 devices after parallel fingers are merged, in
 ``signoff run signoff/ul12.toml --only routed`` on commit 3b61c93). It does
-not check the block's timing, antennas or density.
+not check the block's timing, antennas or density. The flow's own
+``check_antennas`` found no violation, and the block's timing and density
+are not checked.
 
 Addition after routing
 ----------------------
