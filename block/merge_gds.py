@@ -10,7 +10,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ulring import block  # noqa: E402
+from ulring import block, cells  # noqa: E402
 from ulring.tech import layers, pdk_root  # noqa: E402
 
 # The kit's manufacturing grid in database units (1 nm)
@@ -122,7 +122,6 @@ def main(argv=None):
         return 1
     lef_files = [pdk_root() / block.TECH_LEF, *(ROOT / path for path in block.LEF)]
     try:
-        from ulring import cells
         placed = merge(def_path, lef_files, args.gds, out / f"{block.DESIGN}.gds", list(cells.CELLS),
                        out / f"{block.DESIGN}.map")
     except (MergeError, RuntimeError) as error:
