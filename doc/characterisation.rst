@@ -230,8 +230,8 @@ committed files, which is also the entry of the ``specify`` delays.
      - 60.1 / 41.7 us
    * - ul12_buf_2
      - A to X (12 fF)
-     - 551 / 499 ns
-     - 58.2 / 57.4 us
+     - 593 / 503 ns
+     - 63.6 / 60.2 us
    * - ul12_nand2_1
      - A to Y
      - 526 / 416 ns
@@ -310,16 +310,19 @@ Checks
 
 ``signoff run signoff/ul12.toml --only liberty,logic,arcs,rebuilt`` on
 these files passes liberty (86 items), logic (29 items) and rebuilt (4
-items), and 344 of the 348 arcs items. Every item of ul12_muxfa_1 passes at
-both corners. The four that miss are the 32 ms slew into ul12_buf_2 (A to X
-rise, 1 fF) and into B of ul12_nand2_1 (Y fall, 2 fF) at ss, delay and
-transition each. The check simulates those with a largest step of 5.34 ms,
-a tenth of the ramp, and steps over the output's edge (0.5 ms for
-ul12_buf_2). ``benches/arcs/step_study.py`` runs the check's own deck with
-its largest step cut tenfold and a hundredfold, and it then lands on the
-table (ul12_buf_2 delay 15.5 us, 2.084 ms, 2.100 ms against the table's
-2.099 ms). These four stand in ``signoff/pending`` as 'tool:' rows, and
-``tests/test_char_check.py`` simulates the same entries in a deck of its own.
+items), and 341 of the 347 arcs items. Every item of ul12_muxfa_1 passes at
+both corners. The six that miss are the 32 ms slew into ul12_buf_2 (A to X,
+rise and fall, 1 fF) and into B of ul12_nand2_1 (Y fall, 2 fF) at ss, delay
+and transition each. The check simulates those with a largest step of
+5.34 ms, a tenth of the ramp, and steps over the output's edge.
+``benches/arcs/step_study.py`` runs the check's own deck with its largest
+step cut tenfold, a hundredfold and a thousandfold, and it then lands on the
+table (ul12_buf_2 rise delay 4533 us at the check's step, then 5949, 5965 and
+5965 us against the table's 5965 us). These six stand in ``signoff/pending``
+as 'tool:' rows with their figures, and ``tests/test_char_check.py``
+simulates the same entries in a deck of its own. The figures are from the
+sizing of ul12_buf_2 in ``doc/row_cell_sizing.rst``. With the former sizing
+only the rise of ul12_buf_2 missed.
 
 The sign-off never samples the top slew row against its max_capacitance, so
 ``tests/test_char_check.py`` also runs the top entry (top slew, top load) of

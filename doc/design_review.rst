@@ -385,9 +385,12 @@ F5, F8), and each is now held by what the last column names.
        sites to five.
      - The [[bench]] ``buf2_ring`` with the [[spec]] row
        ``buf2_delay_balance`` (at most 25 %), and the planted fault
-       ``buf2_narrow_first_pfet``, which it fails at 77.8 % and 96.7 %. The row
-       ``buf2_transition_balance`` is not met (106 % and 148 %) and stands in
-       ``signoff/pending``.
+       ``buf2_narrow_first_pfet``, which it failed at 77.8 % and 96.7 %. The
+       row ``buf2_transition_balance`` was not met with that sizing (106 % and
+       148 %). The present sizing (first stage 0.42/1.55 um, output 2 x 0.42 um
+       nfet and 2 x 1.20 um pfet) meets both rows, 0.8 % and 10.7 % at tt and
+       11.5 % and 11.3 % at ss, and the fault fails the delay row at 83.9 % and
+       104.6 % (``doc/row_cell_sizing.rst``).
    * - F8
      - ``.ci/run`` checked ``python3`` for venv while the Makefile could pick
        ``python3.11``, and pytest ran with ``-q``.

@@ -135,8 +135,8 @@ layout's access check refuses (``doc/muxfa_layout.rst``).
 XN6 carries a falling CIN through the chain, where stage 16 pulls down through
 16 pass devices in series against one fully-on keeper. At tt 25 C four
 fingers reach stage 16 from both launch cells (the chain rows below).
-With three fingers the chain from ul12_buf_2 still settles, in
-11.3 us, but the chain from ul12_nand2_1 stops, as it did before the junction
+With three fingers the chain from ul12_buf_2, with its former output
+nfets of 2 x 1.10 um, still settled, in 11.3 us, but the chain from ul12_nand2_1 stops, as it did before the junction
 areas: its two series nfets add to the path that every keeper pulls against
 (``benches/muxfa/run.py --rules chain --corner tt:25 --set m_xn6=3``). So
 XN6 could keep three fingers only with a stronger ul12_nand2_1 pull-down,
@@ -182,8 +182,8 @@ The input inverters set no rule here and were not varied.
 
 The launch cells need no change with XN6 at four fingers. The chain completes
 from ul12_nand2_1 and ul12_buf_2 at both corners. The NAND launch falls about
-2.5 times slower at tt 25 C, because its two series nfets add to the chain's
-pull-down path.
+1.4 times slower at tt 25 C than the ul12_buf_2 launch, because its two series
+nfets add to the chain's pull-down path.
 
 Rules and benches
 -----------------
@@ -342,16 +342,16 @@ stage 1.
      - 3.91 ms
    * - ul12_buf_2
      - fall
-     - 7.63 us
-     - 0.981 us
-     - 354 us
-     - 38.8 us
+     - 13.7 us
+     - 1.79 us
+     - 1.01 ms
+     - 101 us
    * - ul12_buf_2
      - rise
-     - 47.2 us
-     - 12.0 us
+     - 47.1 us
+     - 12.2 us
      - 16.8 ms
-     - 3.93 ms
+     - 3.95 ms
 
 ``benches/muxfa/results.txt`` lists each stage's delay for every run. Without
 junction areas the ss -40 C rise took 24.6 ms, and with them it takes 16.8 ms,

@@ -4,8 +4,9 @@ Sizing the first row for 0.5 V
 At 0.5 V both devices of a ul12 gate work below threshold at the switching
 point, and there the pfet_01v8 is not the weaker device, although it carries
 about a third of the nfet_01v8_lvt's current per um with the full supply on
-its gate. The logic cells therefore have wide nfets and minimum pfets, except
-where a stage drives more than its own kind (the first stage of ul12_buf_2).
+its gate. The logic cells therefore have wide nfets and minimum pfets. ul12_buf_2 is
+the exception, because its rise and fall must balance in a ring of its own
+kind (below).
 This page gives the widths, the figures that chose them and the command that
 makes the figures.
 
@@ -98,45 +99,39 @@ Deck ``ul12_buf_2.cir``. Two inverter stages, ``A -> a_n -> X``. The second
 stage has two fingers of each device, written as two devices in parallel.
 Delays are measured from 50 % to 50 %, into 10 fF, with a 1 ns input ramp.
 The transient steps at 10 ns at most. With a 10 us limit, step control alone
-followed the edges and the tt fall delay came out 6 % long, and the second
-estimate below shared the error, because both decks took the same steps.
+followed the edges and the tt fall delay came out 6 % long.
 
 ============================  =================  ===============  ===============
 device                        width              tt 25 C          ss -40 C
 ============================  =================  ===============  ===============
-XN0 nfet_01v8_lvt (stage 1)   1.10 um
-XP0 pfet_01v8 (stage 1)       1.10 um
-XN1, XN2 nfet_01v8_lvt        2 x 1.10 um
-XP1, XP2 pfet_01v8            2 x 0.42 um
-switching point, stage 1                         0.2756 V         0.2510 V
-rise delay (tplh)                                105 ns           11.2 us
-fall delay (tphl)                                70 ns            7.08 us
+XN0 nfet_01v8_lvt (stage 1)   0.42 um
+XP0 pfet_01v8 (stage 1)       1.55 um
+XN1, XN2 nfet_01v8_lvt        2 x 0.42 um
+XP1, XP2 pfet_01v8            2 x 1.20 um
+switching point, stage 1                         0.3005 V         0.2750 V
+rise delay (tplh)                                80.6 ns          8.39 us
+fall delay (tphl)                                82.5 ns          8.88 us
 ============================  =================  ===============  ===============
 
-The first stage drives the gates of both output fingers, 3.04 um in all. With
-the minimum pfet of ul12_inv_1 its rising edge was slow, and the fall delay in
-the ring below, where each buffer drives another, was 83 % (tt) and 104 % (ss)
-longer than the rise delay. Its pfet is therefore 1.10 um, one finger, as wide
-as its nfet. Rise and fall in the ring then differ by 3.2 % (tt) and 1.9 %
-(ss), and in a one-off scan pfets from 1.0 um to 1.3 um stayed within 11 %.
-The redrawn layout gives 0.8 % (tt) and 5.0 % (ss) after extraction (table
-below). The wider pfet raises
-the first stage's switching point from 0.263 V to 0.276 V at tt and from
-0.241 V to 0.251 V at ss.
+The widths are set by the ring below, where each buffer drives another. An
+output stage of wide nfets and minimum pfets, like ul12_inv_1's, makes the
+rise transition there two to two and a half times the fall transition. The
+output stage therefore pairs minimum nfets with 1.20 um pfets, and the first
+stage, which drives 3.24 um of output gate, pairs a minimum nfet with a
+1.55 um pfet, the tallest that the pfet row holds. This raises the first
+stage's switching point to 0.30 V at tt and 0.275 V at ss. In the Liberty
+files, at the fastest input slew and 60 fF, the largest load of the tables,
+the two edges now take 273.8 ns rise and 272.9 ns fall at tt and 31.0 us and
+27.7 us at ss, where the former sizing gave 477.9 ns and 156.9 ns at tt and
+55.6 us and 14.3 us at ss.
 
-Into 10 fF the output stage sets the delay, and there the rise delay is 49 %
-(tt) and 59 % (ss) longer than the fall delay. With the 0.42 um first-stage
-pfet the fall delay was the longer, by 12 % and 10 %. The output pfets,
-2 x 0.42 um, also set the rise transition in the ring (see below).
-
-Deck ``ul12_buf_2_stages.cir`` is a second estimate of these delays. It
-writes the buffer out from its devices, with each pair of output fingers as
-one device of twice the width, and adds the two stages' delays, each measured
-on its own edge (X rises after a_n falls). ``make sizing`` gives 107 ns rise
-and 69 ns fall at tt, and 10.4 us rise and 6.97 us fall at ss, within 2 % of
-the whole cell at tt and 8 % at ss. The wide device makes the difference at
-ss: with the fingers written as two devices each, the same deck gave
-11.25 us rise and 7.08 us fall at ss, equal to the whole cell.
+Deck ``ul12_buf_2_stages.cir`` writes the buffer out device by device and
+measures each stage on its own edge (X rises after a_n falls). The stage
+delays add up to the figures of the table to four digits, so
+``cells/ul12_buf_2.spice`` holds the devices that the table claims. With each
+pair of output fingers written as one device of twice the width, the same
+deck gave 94.8 ns rise and 77.0 ns fall at tt and 10.8 us and 7.23 us at ss,
+because a 0.84 um device is not twice a 0.42 um one in the models.
 
 ul12_buf_2 in a ring
 --------------------
@@ -170,68 +165,55 @@ You run the bench while designing with::
     signoff sim signoff/ul12.toml buf2_ring --corner ss --schematic
 
 The first simulates the extracted layout, the second the schematics in
-``cells/``. The schematic has no wiring and runs about 1.6 times faster. The
-rows for the layout with the 0.42 um pfet come from the four-site cell of the
-first row, and those for the 1.10 um pfet from the five-site cell described
-below, both from ``signoff sim`` on ``build/extracted``.
+``cells/``. The figures below come from both forms at both corners, on
+``build/extracted`` after ``make char`` with the widths above. The last two
+rows are the former sizing (first stage 1.10/1.10 um, output 2 x 1.10 um nfet
+and 2 x 0.42 um pfet), which missed the transition row.
 
 ====================  ======  ========  ========  ========  ========  ========  ========
 netlist               corner  delay,    delay,    delay     trans.,   trans.,   trans.
                               rise      fall      mismatch  rise      fall      mismatch
 ====================  ======  ========  ========  ========  ========  ========  ========
-layout, pfet 0.42     tt      97.2 ns   177.0 ns  82.1 %    37.9 ns   31.3 ns   21.1 %
-layout, pfet 0.42     ss      9.99 us   20.24 us  102.6 %   4.43 us   3.19 us   38.8 %
-schematic, pfet 0.42  tt      60.9 ns   111.3 ns  83.0 %    22.8 ns   20.7 ns   10.4 %
-schematic, pfet 0.42  ss      6.06 us   12.37 us  104.0 %   2.59 us   2.15 us   20.4 %
-schematic, pfet 1.10  tt      70.1 ns   67.9 ns   3.2 %     27.6 ns   14.0 ns   97.1 %
-schematic, pfet 1.10  ss      7.07 us   7.20 us   1.9 %     3.14 us   1.38 us   128 %
-layout, pfet 1.10     tt      108.7 ns  107.9 ns  0.8 %     43.9 ns   21.3 ns   106 %
-layout, pfet 1.10     ss      11.23 us  11.79 us  5.0 %     5.11 us   2.06 us   148 %
+layout                tt      111.3 ns  110.4 ns  0.8 %     27.7 ns   25.0 ns   10.7 %
+layout                ss      11.79 us  13.15 us  11.5 %    2.92 us   2.62 us   11.3 %
+schematic             tt      66.4 ns   65.9 ns   0.8 %     16.3 ns   15.2 ns   7.5 %
+schematic             ss      6.82 us   7.61 us   11.6 %    1.72 us   1.58 us   9.2 %
+layout, former        tt      108.7 ns  107.9 ns  0.8 %     43.9 ns   21.3 ns   106 %
+layout, former        ss      11.23 us  11.79 us  5.0 %     5.11 us   2.06 us   148 %
 ====================  ======  ========  ========  ========  ========  ========  ========
 
-The planted fault ``buf2_narrow_first_pfet`` puts the pfet back to 0.42 um in
-the generator and the schematic alike, so that LVS still passes, and the row
-``buf2_delay_balance`` fails it at 77.8 % (tt) and 96.7 % (ss).
+The schematic understates the transition mismatch by 3 points at tt and 2 at
+ss here, and by 8 to 17 points in the wider sizings that were drawn, so every
+candidate was judged after extraction. Wider output pfets (2 x 1.2 um to
+2 x 1.55 um) with the former 2 x 1.10 um output nfets gave transition
+mismatches of 23 to 34 % at tt and 32 to 40 % at ss after extraction, in
+layouts built in scratch copies and not kept. In a one-off scan (the
+schematic with the layout's drain diffusion and wiring capacitance added, not
+part of the benches), the row held with two pfet fingers only for output
+nfets of about 2 x 0.5 um or less, and 2 x 0.55 um gave 28 % at ss. The
+binding figure is now the ss delay mismatch, 11.5 % against 25 %.
+
+The planted fault ``buf2_narrow_first_pfet`` narrows the first-stage pfet to
+0.42 um in the generator and the schematic alike, so that LVS still passes,
+and the row ``buf2_delay_balance`` fails it at 83.9 % (tt) and 104.6 %
+(ss) in ``signoff sim`` on a copy with the patch applied.
 
 Bench ``buf2_chain`` (``benches/ring/ul12_buf_2_chain.sp``) is a second
 estimate of the delays. A step drives two buffers, the third, X3, is
 measured, and two more load it, as in the ring. A first run with a coarse
 step finds the delay's scale, and a second holds each level for 100 delays
-and steps at a hundredth of one. A coarse step alone misjudged the tt delays
-of the layout as 87.6 ns and 254.7 ns. No row reads this bench, so the
-sign-off does not run it, and you run it with ``signoff sim`` as above. It
-gives 97.1 ns rise and 176.9 ns fall at tt and 9.99 us and 20.24 us at ss on
-the layout, and 70.1 ns and 67.9 ns at tt and 7.06 us and 7.20 us at ss on the
-schematic with the 1.10 um pfet, within 0.1 % of the ring in every case. On
-the layout, where fall is 1.8 times rise, a swapped edge or a factor of 2
-would show.
-
-The transition row is not met, and it stands in ``signoff/pending``. Once the
-delays balance, the output transition is set by the output stage, whose
-2 x 0.42 um pfets pull up about half as fast as its 2 x 1.10 um nfets pull
-down.
-With the minimum first-stage pfet the slow a_n rise slowed X's fall as well,
-which evened the transitions at the cost of the delays. A one-off scan of the
-schematic ring (not part of the benches) over a grid of single-finger first
-stages, nfet 0.42 um to 1.22 um and pfet 0.42 um to 1.55 um, found none that
-holds both rows: where the delays are within 25 % at both corners, the
-transitions stay more than 25 % (tt) and 54 % (ss) apart. ul12_inv_1 has the
-same 1.10/0.42 pair, and in a one-off 11-stage ring of extracted ul12_inv_1
-its delays differ by 16 % (tt) and 19 % (ss) and its transitions by 185 % and
-260 %. Meeting the row needs wider output pfets, which load the first stage in
-turn. With output pfets of 2 x 1.2 um, a 0.50/1.20 um first stage gave 3.0 %
-and 17.7 % at tt and 20.4 % and 20.0 % at ss on the schematic, but the same
-sizes drawn and extracted gave 0.2 % and 29 % at tt and 15 % and 38 % at ss
-(delay and transition). Output pfets of 2 x 1.5 um gave 4.4 % and 34 % at tt
-and 12 % and 40 % at ss with a 0.50/1.50 um first stage, and 21 % and 49 % at
-tt with a 0.42/1.50 um one. Those layouts were built in a scratch copy and not
-kept.
+and steps at a hundredth of one. No row reads this bench, so the sign-off
+does not run it, and you run it with ``signoff sim`` as above. On the layout
+it gives 111.2 ns rise and 110.4 ns fall at tt and 11.79 us and 13.15 us at
+ss, within 0.1 % of the ring. With the former sizing, where fall was 1.8
+times rise with the minimum first-stage pfet, it agreed with the ring as
+closely, so a swapped edge or a factor of 2 would show.
 
 Layout
 ~~~~~~
 
-The first stage's pfet is wider than the output fingers' pfets, so the pfet
-diffusion steps from 1.10 um to 0.42 um inside the shared VPWR contact. The
+The first stage's pfet (1.55 um) is taller than the output fingers' pfets
+(1.20 um), so the pfet diffusion steps inside the shared VPWR contact. The
 wide part must reach poly.7 (0.25 um) past the first gate and enclose the
 licons, and it must stay poly.4 (0.075 um) from the next gate, so the
 generator leaves 0.06 um more between that contact and the output finger

@@ -317,7 +317,7 @@ MACRO ul12_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.330000 ;
+    ANTENNAGATEAREA 0.295500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.705 0.325 2.035 ;
@@ -327,12 +327,12 @@ MACRO ul12_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.425600 ;
+    ANTENNADIFFAREA 0.453600 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.385 1.695 1.395 ;
-        RECT 1.525 3.365 1.695 3.695 ;
-        RECT 1.525 0.385 1.695 3.695 ;
+        RECT 1.525 0.385 1.695 0.715 ;
+        RECT 1.525 2.635 1.695 3.645 ;
+        RECT 1.525 0.385 1.695 3.645 ;
     END
   END X
   PIN VPWR
@@ -342,10 +342,10 @@ MACRO ul12_buf_2
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 2.300 4.165 ;
-        RECT 1.035 2.685 1.205 3.695 ;
-        RECT 1.955 3.365 2.125 3.695 ;
-        RECT 1.035 2.685 1.205 4.080 ;
-        RECT 1.955 3.365 2.125 4.080 ;
+        RECT 1.035 2.290 1.205 3.640 ;
+        RECT 1.955 2.635 2.125 3.645 ;
+        RECT 1.035 2.290 1.205 4.080 ;
+        RECT 1.955 2.635 2.125 4.080 ;
       LAYER met1 ;
         RECT 0.000 3.840 2.300 4.320 ;
     END
@@ -357,10 +357,10 @@ MACRO ul12_buf_2
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 1.035 0.385 1.205 1.395 ;
-        RECT 1.955 0.385 2.125 1.395 ;
-        RECT 1.035 0.000 1.205 1.395 ;
-        RECT 1.955 0.000 2.125 1.395 ;
+        RECT 1.035 0.385 1.205 0.715 ;
+        RECT 1.955 0.385 2.125 0.715 ;
+        RECT 1.035 0.000 1.205 0.715 ;
+        RECT 1.955 0.000 2.125 0.715 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END
@@ -383,13 +383,13 @@ MACRO ul12_buf_2
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.605 0.385 0.775 1.395 ;
-      RECT 0.605 2.685 0.775 3.695 ;
+      RECT 0.605 0.385 0.775 0.715 ;
+      RECT 0.605 2.290 0.775 3.640 ;
       RECT 1.900 1.705 2.070 2.035 ;
     LAYER met1 ;
-      RECT 0.575 1.085 0.805 2.995 ;
-      RECT 0.575 1.115 2.100 1.345 ;
-      RECT 1.870 1.115 2.100 2.015 ;
+      RECT 0.575 0.405 0.805 2.600 ;
+      RECT 0.575 0.435 2.100 0.665 ;
+      RECT 1.870 0.435 2.100 2.015 ;
   END
 END ul12_buf_2
 

@@ -66,7 +66,8 @@ TOP_CASES = [(corner, cell, output) for corner in ("tt", "ss")
                                   ("ul12_muxfa_1", "SUM"), ("ul12_muxfa_1", "COUT"))]
 
 # Entries whose re-simulation by the arcs check is too coarse (signoff/pending): corner, cell, pin, output edge, load index
-TOOL_CASES = [("ss", "ul12_buf_2", "A", "rise", 0), ("ss", "ul12_nand2_1", "B", "fall", 1)]
+TOOL_CASES = [("ss", "ul12_buf_2", "A", "rise", 0), ("ss", "ul12_buf_2", "A", "fall", 0),
+              ("ss", "ul12_nand2_1", "B", "fall", 1)]
 
 
 def _tables(corner):

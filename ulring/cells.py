@@ -487,7 +487,7 @@ def gate_bar(cell, template, first, last, net):
 WIDTHS = {
     "ul12_inv_1": {"n": 1100, "p": 420},
     "ul12_nand2_1": {"n": 1100, "p": 420},
-    "ul12_buf_2": {"n": 1100, "p": 420, "first": {"n": 1100, "p": 1100}},
+    "ul12_buf_2": {"n": 420, "p": 1200, "first": {"n": 420, "p": 1550}},
     "ul12_conb_1": {"n": 420, "p": 420},
     "ul12_diode_1": 640,
     # total width in nm and finger count of every schematic device

@@ -2,16 +2,18 @@ ul12_buf_2 delays rebuilt from two inverters, stage by stage
 * expect: tplh_sum tphl_sum
 * A second estimate of the delays of ul12_buf_2.cir. The buffer is written out
 * here from its devices rather than taken from cells/, with each output finger
-* pair drawn as one device of twice the width, and each stage's delay
+* as a device of its own, and each stage's delay
 * is measured on its own edge: X rises after a_n falls, and falls after a_n
 * rises. The sums must match the whole cell's tplh and tphl.
 .include corner.spice
 VPWR vpwr 0 0.5
 VA a 0 PWL(0 0 10n 0 11n 0.5 5.00001m 0.5 5.000011m 0)
-XN0 a_n a 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.10 l=0.15
-XP0 a_n a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-XN1 x a_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.20 l=0.15
-XP1 x a_n vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN0 a_n a 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP0 a_n a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.55 l=0.15
+XN1 x a_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN2 x a_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP1 x a_n vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
+XP2 x a_n vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.20 l=0.15
 CL x 0 10f
 .control
 * same 10 ns step limit as ul12_buf_2.cir
