@@ -25,7 +25,7 @@ block before you use it in your own. Its structural Verilog,
      - ul12_conb_1
      - ``hi``, ``lo`` out
    * - well taps and fill
-     - 9 ul12_tap_1, 120 ul12_fill_1 and ul12_fill_2
+     - 9 ul12_tap_1, 121 ul12_fill_1 and ul12_fill_2
      - none
 
 Flow
@@ -71,9 +71,9 @@ the cores) against a budget of 5 minutes. It takes these steps:
    schematics, with the wiring's resistors and capacitors. Each coupling
    capacitor is written once, although both of its nets list it.
 
-The router used met1 (140 um) and met2 (230 um) with 105 vias, and the
-global router's estimate was 524 um. The result is the same with one thread
-and with eight.
+On commit 44d2e9e the detailed router used met1 (146 um) and met2 (236 um)
+with 109 vias. The DEF was the same with one thread and with eight (compared
+on commit 3b61c93).
 
 Sign-off
 --------
@@ -82,7 +82,7 @@ Sign-off
 and ``ul12_demo.gds``. The ``routed`` check finds every row cell placed as it
 is now drawn, and the GDS clean in Magic's and KLayout's DRC and equal to the
 database in LVS (145 devices after parallel fingers are merged, in
-``signoff run signoff/ul12.toml --only routed`` on commit 3b61c93). It does
+``signoff run signoff/ul12.toml`` on commit 44d2e9e). It does
 not check the block's timing, antennas or density. The flow's own
 ``check_antennas`` found no violation, and the block's timing and density
 are not checked.
@@ -159,31 +159,30 @@ include the ul12_buf_2 on ``cin`` or ``b[0]``.
      - tt 25 C
      - ss -40 C
    * - ``cin`` rise to ``cout`` rise
-     - 12.94 us
-     - 4.94 ms
+     - 12.60 us
+     - 4.81 ms
    * - ``cin`` rise to ``sum[3]`` fall
-     - 14.85 us
-     - 5.39 ms
+     - 14.48 us
+     - 5.27 ms
    * - ``cin`` fall to ``cout`` fall
-     - 0.758 us
-     - 52.8 us
+     - 1.741 us
+     - 178 us
    * - ``cin`` fall to ``sum[3]`` rise
-     - 7.29 us
-     - 3.82 ms
+     - 8.42 us
+     - 4.00 ms
    * - ``b[0]`` rise to ``cout`` rise
-     - 14.02 us
+     - 13.99 us
      - 5.10 ms
 
-These come from ``signoff sim signoff/ul12.toml block_add4_tt --corner tt``
-and ``block_add4_ss --corner ss`` on commit 3b61c93. The falling carry is
-about 17 times (tt) and 94 times (ss) faster than the rising one, because
-the pass devices are nfets and a rising carry is restored only by the
-keepers.
+These come from ``signoff run signoff/ul12.toml`` on commit 44d2e9e
+(``build/signoff/ul12/spec``). The falling carry is about 7 times (tt) and
+27 times (ss) faster than the rising one, because the pass devices are nfets
+and a rising carry is restored only by the keepers.
 
 ``tests/test_block_extraction.py`` runs the tt deck on Magic's flat
-extraction of the same GDS as a second netlist. Its delays are 4 to 7 %
-longer than those of the bench's netlist (13.91, 15.91, 0.806, 7.58 and
-14.98 us in the order of the table), and the test fails beyond 10 %.
+extraction of the same GDS as a second netlist. Its delays are 4 to 8 %
+longer than those of the bench's netlist (13.58, 15.55, 1.857, 8.79 and
+14.94 us in the order of the table), and the test fails beyond 10 %.
 
 Running it
 ----------
