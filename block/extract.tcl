@@ -8,6 +8,8 @@ gds read $out/$design.gds
 load $design
 select top cell
 cd $out
+# Keep Magic's default extraction steps: after "extract no all" with only capacitance
+# and coupling turned back on, one coupling inside ul12_muxfa_1 came out 78 times too large
 extract do local
 extract all
 ext2spice format ngspice

@@ -61,12 +61,16 @@ the cores) against a budget of 5 minutes. It takes these steps:
    own structure from ``build/gds`` in place of its macro, and writes
    ``build/block/ul12_demo.gds``. KLayout puts a pin's label at the centre of
    the pin, which lies on an odd nanometre for the met2 pins on the die's
-   top edge. Magic then reads the whole GDS on a 1 nm grid, and its
-   extraction gave capacitances up to 80 times too large, so the script
-   moves each label onto the 5 nm grid inside its pin.
+   top edge, off the kit's 5 nm grid, and Magic then rescaled its units on
+   reading the GDS. The script therefore moves each label onto the 5 nm grid
+   inside its pin.
 4. ``block/extract.tcl`` (Magic) writes the flat transistor netlist
-   ``build/block/ul12_demo.spice`` with wiring capacitance, and
-   ``python -m ulring.block netlist`` writes ``ul12_demo_routed.spice`` from
+   ``build/block/ul12_demo.spice`` with wiring capacitance, with Magic's
+   default extraction steps. With ``extract no all`` followed by ``extract
+   do capacitance`` and ``extract do coupling``, the capacitance between h
+   and h_n of one adder came out 46.7 fF against 0.60 fF in the cell's own
+   extraction. ``python -m ulring.block netlist`` then writes
+   ``ul12_demo_routed.spice`` from
    the SPEF: the library's cells by name, in the port order of their
    schematics, with the wiring's resistors and capacitors. Each coupling
    capacitor is written once, although both of its nets list it.
