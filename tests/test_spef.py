@@ -179,3 +179,18 @@ def test_caps_of_a_net_without_resistors_stay_on_the_net():
 def test_nan_value_fails():
     """A cap of nan must be refused as no number."""
     refused(edited("2 *4:A 0.0006", "2 *4:A nan"), r"line 34: 'nan' is not a number")
+
+
+def test_mapped_name_of_no_instance_fails():
+    """A node on a mapped name that is neither a net nor an instance of *CONN is refused."""
+    parsed = spef.parse(PF_OHM)
+    with pytest.raises(spef.SpefError, match=r"^node \*9:A: \*9 names no net or instance$"):
+        parsed.node("*9:A")
+
+
+def test_instance_without_cell_fails():
+    """An instance whose *CONN lines give no *D cell is refused by the netlist writer."""
+    text = PF_OHM.replace(" *D ul12_inv_1", "")
+    assert text != PF_OHM
+    with pytest.raises(block.BlockError, match=r"^the SPEF names no cell \(\*D\) for instance uinv$"):
+        block.routed_netlist(spef.parse(text))

@@ -1,4 +1,4 @@
-# Settings of the routed block, written for block/flow.tcl
+# Routed block: settings for block/flow.tcl and the netlist after routing
 
 import argparse
 import re
@@ -143,6 +143,8 @@ def routed_netlist(parsed, template=None, root=ROOT):
     # Instances in the port order of their schematics
     lines = []
     for instance, master in sorted(parsed.instances.items()):
+        if master is None:
+            raise BlockError(f"the SPEF names no cell (*D) for instance {instance}")
         order = char.ports(Path(root) / SCHEMATIC.format(cell=master), master)
         nets = []
         for pin in order:

@@ -30,6 +30,7 @@ class Spef:
     ports: list
     nets: dict
     instances: dict
+    mapping: dict = field(default_factory=dict)
 
     def node(self, text):
         """A node as (kind, owner, pin): port, instance pin or a net's inner node."""
@@ -42,12 +43,12 @@ class Spef:
         name = self.name(owner)
         if name in self.nets:
             return "inner", name, pin
-        if name in self.instances or owner.startswith("*"):
+        if name in self.instances:
             return "pin", name, pin
         raise SpefError(f"node {text}: {owner} names no net or instance")
 
     def name(self, text):
-        return self._map.get(text, text) if text.startswith("*") else text
+        return self.mapping.get(text, text) if text.startswith("*") else text
 
 
 def _number(text, scale, where):
@@ -119,9 +120,9 @@ def parse(text):
         elif section == "*CONN" and keyword in ("*P", "*I") and len(words) >= 3:
             master = words[words.index("*D") + 1] if "*D" in words[:-1] else None
             net.pins.append((keyword, words[1], words[2], master))
-            owner = words[1].rsplit(":", 1)[0]
-            if keyword == "*I" and master:
-                instances[mapping.get(owner, owner)] = master
+            owner = mapping.get(words[1].rsplit(":", 1)[0], words[1].rsplit(":", 1)[0])
+            if keyword == "*I" and (master or owner not in instances):
+                instances[owner] = master
         elif section == "*CAP" and len(words) in (3, 4) and keyword is None:
             nodes = words[1:-1]
             net.caps.append((nodes[0], nodes[1] if len(nodes) == 2 else None, _number(words[-1], cap_unit, where)))
@@ -136,6 +137,4 @@ def parse(text):
         raise SpefError("no *DESIGN line")
     if not nets:
         raise SpefError("no *D_NET")
-    result = Spef(header["DESIGN"].strip('"'), ports, nets, instances)
-    result._map = mapping
-    return result
+    return Spef(header["DESIGN"].strip('"'), ports, nets, instances, mapping)
