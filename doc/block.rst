@@ -179,7 +179,9 @@ include the ul12_buf_2 on ``cin`` or ``b[0]``.
      - 5.10 ms
 
 These come from ``signoff run signoff/ul12.toml`` on commit 44d2e9e
-(``build/signoff/ul12/spec``). The falling carry is about 7 times (tt) and
+(``build/signoff/ul12/spec``). The largest step is 1/2000 of a phase (100 ns
+at tt, 30 us at ss). The ss run's deck with its largest step cut to 3 us,
+run by hand in ngspice, moved no delay by more than 0.6 %. The falling carry is about 7 times (tt) and
 27 times (ss) faster than the rising one, because the pass devices are nfets
 and a rising carry is restored only by the keepers.
 
