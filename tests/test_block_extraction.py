@@ -28,10 +28,7 @@ def header():
 
 
 def flat_ports():
-    text = re.sub(r"\n\+", " ", FLAT.read_text())
-    found = [line.split()[2:] for line in text.splitlines() if line.split()[:2] == [".subckt", "ul12_demo"]]
-    assert len(found) == 1, f"{FLAT}: expected one .subckt ul12_demo"
-    nets = [re.sub(r"\[(\d+)\]", r"\1", port).lower() for port in found[0]]
+    nets = [re.sub(r"\[(\d+)\]", r"\1", port).lower() for port in char.ports(FLAT, "ul12_demo")]
     return [{"vgnd": "0"}.get(name, name) for name in nets]
 
 

@@ -160,13 +160,18 @@ def net(port):
 
 def check_ports(path):
     """The extracted block's ports must be the deck's, in the deck's order."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    found = [line.split()[2:] for line in text.splitlines() if line.split()[:2] == [".subckt", DESIGN]]
-    if len(found) != 1:
-        raise BenchError(f"{path}: found {len(found)} .subckt {DESIGN} lines, expected one")
-    nets = [net(port) for port in found[0]]
+    # Import the characteriser's port reader here, because signoff runs the post script
+    # with a bare python3 that need not find the project's package
+    sys.path.insert(0, str(ROOT))
+    from ulring import char
+
+    try:
+        found = char.ports(path, DESIGN)
+    except char.CharError as error:
+        raise BenchError(str(error)) from None
+    nets = [net(port) for port in found]
     if nets != PORTS:
-        raise BenchError(f"{path}: ports {' '.join(found[0])} differ from the deck's {' '.join(PORTS)}")
+        raise BenchError(f"{path}: ports {' '.join(found)} differ from the deck's {' '.join(PORTS)}")
 
 
 def write():
