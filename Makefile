@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract char bench-char proof lib block signoff test lef sizing gmin muxfa corners clean
+.PHONY: all setup views extract kit char bench-char proof lib block signoff test compare lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -30,6 +30,10 @@ lef: views
 
 extract: views
 	@$(call timed,signoff extract $(CONFIG))
+
+# The kit's fa_1 and its drivers, extracted, and as the kit's netlist, for the comparison bench
+kit: setup
+	@$(call timed,$(PY) benches/compare/compare.py kit)
 
 # Liberty at both corners from the extracted cells, one ngspice session a slew
 char: extract
@@ -60,13 +64,17 @@ block: views
 	  && $(PY) -m ulring.block netlist \
 	  && $(PY) benches/block/add4.py --ports)
 
-signoff: char block
+signoff: char block kit
 	@$(call timed,signoff run $(CONFIG))
 
 # Tests read the views, extracted netlists, Liberty and the routed block, so they run after these
-test: proof block
+test: proof block kit
 	@$(call timed,$(PY) -m pytest -v -s tests)
 	@$(call timed,signoff run $(CONFIG))
+
+# Every adder beside sky130_fd_sc_hd__fa_1 at tt and ss, writing benches/compare/results.txt
+compare: extract
+	@$(call timed,$(PY) benches/compare/compare.py run --jobs $(JOBS))
 
 # Row-cell sizing benches at tt and ss
 sizing: setup

@@ -64,6 +64,17 @@ extracted cell is held to the same rules by the sign-off benches `chain_a0`,
 `chain_a1` and `restore` (see `doc/muxfa_chain.rst`). After you edit
 `benches/chain/make_chain.py`, run it to write the chain decks again.
 
+`make compare` runs each adder beside the kit's sky130_fd_sc_hd__fa_1 at tt
+25 C and ss -40 C, both at 0.5 V: every arc at its slowest side state, 16-stage
+carry chains, 64 random additions and the leakage of each input state. The kit's
+cell runs as `signoff extract` extracts it from the kit's layout, which is the
+reference, and as the kit's own netlist. `make kit` puts both into
+`build/compare`. The run writes `benches/compare/results.txt` and the tables of
+`doc/compare_fa.rst`, and it takes about 20 minutes on 8 cores. The sign-off
+runs its tt arcs and additions as the benches `compare_arcs` and `compare_add`.
+After you edit the deck writer, run `benches/compare/compare.py write` to write
+those two decks again.
+
 ## Using the library
 
 `verilog/ul12.v` holds the functional models with their `specify` delays.
@@ -128,6 +139,6 @@ must place ul12_tap_1 in every row at most 2 x 14 um apart.
 | synth/ | Yosys map and script for ul12 |
 | lef/ | committed LEF, rebuilt and compared by sign-off |
 | lib/ | committed Liberty, rebuilt and compared by sign-off |
-| benches/ | ngspice benches for sizing, the design-review cases, the ul12_buf_2 ring and the characterisation settings |
+| benches/ | ngspice benches for sizing, the design-review cases, the ul12_buf_2 ring, the characterisation settings and the comparison with the kit's fa_1 |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design notes |
