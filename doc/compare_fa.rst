@@ -192,8 +192,22 @@ at 6 fF), so its linear interpolation is coarse there. The output transition
 tells the edges apart: 9.95 us in the bench against 9.91 us for the rising
 table and 0.14 us for the falling one. ul12_inv_1 charging 1 pF draws
 250.5 fJ from its supply on a rising output against C V^2 = 250 fJ, and
-0.02 fJ on a falling one. ``tests/test_compare.py`` covers the measurements
-and the deck writer without a simulator.
+0.02 fJ on a falling one. The leakage of ul12_muxfa_1 with A, B and CIN at
+1, 1 and 0 is 9434 fW in the bench and in the characteriser's
+``leakage_power`` for that state. ``tests/test_compare.py`` covers the
+measurements and the deck writer without a simulator.
+
+The chains were compared once with the sign-off bench ``chain_a0`` (A = 0,
+SUM open), which times stage 16 to within 10 % of its rail. Read to the same
+level, the chain of this page (every SUM into ul12_inv_1) gives, at tt,
+26.0 us against 24.7 us for a falling carry behind ul12_nand2_1 and 18.8
+against 17.9 us behind ul12_buf_2, and 62.3 against 62.0 us and 61.9 against
+61.6 us rising. At ss the falling carry agrees within 4 % (972 against 972 us
+and 1275 against 1326 us) and the rising one behind ul12_buf_2 within 7 %
+(18.1 against 19.4 ms), but behind ul12_nand2_1 the rising carry reaches
+stage 16 in 6.9 ms here and 19.4 ms in ``chain_a0``. The ss rising carry of
+ul12_muxfa_1 is therefore not reproducible between two decks to better than a
+factor of 2.8, and its ss rising arrivals are given for orientation only.
 
 Limitations
 -----------

@@ -110,3 +110,21 @@ def test_committed_decks_are_generated():
     for path, text in compare.signoff_decks().items():
         assert path.read_text() == text, f"{path.name} differs from its writer"
         print(f"compare: {path.name} matches its writer")
+
+
+def test_leakage_against_liberty(tmp_path):
+    """The bench's leakage of one state is the tt Liberty's leakage_power for that state."""
+    writer = decks.Writer(ADDER)
+    state = (1, 1, 0)
+    folder = run(tmp_path / "leak", decks.leak_deck(writer, "tt", [], state), writer.files(["adder"]), "leak")
+    found = compare.leak_figure((folder / "run.log").read_text(), ADDER.tag, state, VDD)
+    assert found is not None, "the operating point came from the transient search"
+
+    # Read the state's leakage_power, in pW as the file's unit says
+    library = liberty.read(ROOT / compare.LIBERTY["tt"])
+    assert library.attributes["leakage_power_unit"] == "1pW"
+    cell = [group for group in library.find("cell") if group.arguments == ["ul12_muxfa_1"]][0]
+    table = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
+    expected = table["A&B&!CIN"] * 1000
+    print(f"compare: leakage with A B CIN = 1 1 0 is {found:.1f} fW in the bench and {expected:.1f} fW in the Liberty file")
+    assert abs(found / expected - 1) < 0.02
