@@ -14,9 +14,9 @@ twice:
   areas and is about twice as fast as the extracted cell at tt.
 
 The kit's cell is built from nfet_01v8 and pfet_01v8_hvt, and ul12_muxfa_1
-from nfet_01v8_lvt and pfet_01v8. Much of the gap at ss is the device type:
-the kit's hvt pfets are slow at -40 C, which shows in the ms-long rising edges
-of its inverters in the tables below. The comparison with ul12_fa_1, the same
+from nfet_01v8_lvt and pfet_01v8. At ss and -40 C the hvt pfet carries about
+200 times less current than pfet_01v8 (design review R9), which shows in the
+ms-long rising edges of the kit's inverters in the tables below. The comparison with ul12_fa_1, the same
 mirror topology on ul12's devices, waits for that cell (release 0.2).
 
 Running the bench
@@ -111,8 +111,7 @@ arrives at the same time as the kit's when it rises (0.975 times) and 7.5
 times sooner when it falls.
 
 At ss, every arc of ul12_muxfa_1 is faster than the kit's extracted cell
-(0.0003 to 0.68 times), because the kit's hvt pfets are slow at -40 C, while
-the energy per addition stays at 4.5 times.
+(0.0003 to 0.68 times), while the energy per addition stays at 4.5 times.
 
 The kit's extracted cell leaks 0.028 to 0.035 fW at ss, and three of its
 eight states reach their operating point only through the transient search.
@@ -170,8 +169,10 @@ generates and a post script that prints each arc's ratio and the energy
 ratio. The rows ``muxfa_arcs_against_kit`` (largest arc ratio at most 1) and
 ``muxfa_energy_against_kit`` (energy ratio at most 1) hold the objective at
 tt, and both stand in ``signoff/pending`` with their measured figures (3.31
-and 4.69 in ``signoff sim``). The ss rows are stretch rows, printed and gating
-nothing, because the objective names tt alone. The chains and the leakage run
+and 4.69 in the sign-off run of commit 55b2e71). The ss rows are stretch rows,
+printed and gating nothing, because the objective names tt alone (0.68 and
+4.43 in the same run). That ``signoff run`` took 561 s on 8 cores, against
+525 s at commit 5be101d before the four benches (clean-clone CI runs). The chains and the leakage run
 only in ``make compare``, because the ss chains alone take over 400 s a run.
 
 The sign-off puts both cells into one deck, and ``make compare`` runs each in
@@ -198,7 +199,8 @@ table and 0.14 us for the falling one. ul12_inv_1 charging 1 pF draws
 measurements and the deck writer without a simulator.
 
 The chains were compared once with the sign-off bench ``chain_a0`` (A = 0,
-SUM open), which times stage 16 to within 10 % of its rail. Read to the same
+SUM open) in the sign-off run of commit 55b2e71, which times stage 16 to
+within 10 % of its rail. Read to the same
 level, the chain of this page (every SUM into ul12_inv_1) gives, at tt,
 26.0 us against 24.7 us for a falling carry behind ul12_nand2_1 and 18.8
 against 17.9 us behind ul12_buf_2, and 62.3 against 62.0 us and 61.9 against
