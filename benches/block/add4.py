@@ -7,6 +7,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+
+# Find the project's package from the bare python3 that signoff runs the post script with
+sys.path.insert(0, str(ROOT))
+from ulring.stimulus import level_source  # noqa: E402
+
 NETLIST = ROOT / "build" / "block" / "ul12_demo_routed.spice"
 DESIGN = "ul12_demo"
 
@@ -62,19 +67,6 @@ def inputs(phase):
     return levels
 
 
-def source(name, levels, period, edge):
-    """PWL source that holds each phase's level and moves at the phase's start."""
-    points = [f"0 {{{levels[0]}*vdd}}"]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            start = index * period
-            points.append(f"{start:.6g} {{{levels[index - 1]}*vdd}}")
-            points.append(f"{start + edge:.6g} {{{levels[index]}*vdd}}")
-    if len(points) == 1:
-        return f"V{name} {name} 0 {{{levels[0]}*vdd}}"
-    return f"V{name} {name} 0 pwl({' '.join(points)})"
-
-
 def deck(corner):
     period, edge = TIMING[corner]
     lines = [f"ul12_demo addition after routing, phases for {corner}",
@@ -87,7 +79,7 @@ def deck(corner):
     # Drive the inputs phase by phase
     lines.append("* inputs, one level a phase")
     for name in inputs(PHASES[0]):
-        lines.append(source(name, [inputs(phase)[name] for phase in PHASES], period, edge))
+        lines.append(level_source(name, [inputs(phase)[name] for phase in PHASES], period, edge))
 
     # Load every output
     lines += ["", "* loads"] + [f"C{name} {name} 0 {LOAD:g}" for name in OUTPUTS]
@@ -160,9 +152,6 @@ def net(port):
 
 def check_ports(path):
     """The extracted block's ports must be the deck's, in the deck's order."""
-    # Import the characteriser's port reader here, because signoff runs the post script
-    # with a bare python3 that need not find the project's package
-    sys.path.insert(0, str(ROOT))
     from ulring import char
 
     try:

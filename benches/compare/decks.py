@@ -7,6 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+
+# Find the project's package from the bare python3 that signoff runs the post script with
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from ulring.stimulus import level_source  # noqa: E402
 KIT = "sky130_fd_sc_hd"
 REFERENCE = f"{KIT}__fa_1"
 
@@ -111,8 +116,6 @@ class Writer:
 
 def cell_group(path, cell):
     """The Liberty group of one cell, read on its own from a library file of any size; capacitances in fF."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     from ulring import liberty
 
     try:
@@ -189,19 +192,6 @@ def choose_drivers(caps, limits, order):
     return chosen
 
 
-def source(name, node, levels, phase, ramp):
-    """PWL source that holds each phase's level (0 or 1 of vdd) and moves at the phase's start."""
-    points = [f"0 {{{levels[0]}*vdd}}"]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            start = index * phase
-            points.append(f"{start:.12g} {{{levels[index - 1]}*vdd}}")
-            points.append(f"{start + ramp:.12g} {{{levels[index]}*vdd}}")
-    if len(points) == 1:
-        return f"V{name} {node} 0 {{{levels[0]}*vdd}}"
-    return f"V{name} {node} 0 pwl({' '.join(points)})"
-
-
 def full_add(a, b, c):
     total = a + b + c
     return {"SUM": total & 1, "COUT": total >> 1}
@@ -259,7 +249,7 @@ def arcs_deck(variants_drivers, corner, includes, pins=INPUTS):
             nets = {other: ("vpwr" if level else "0") for other, level in case["state"].items()}
             nets[pin] = f"{name}_in"
             nets["SUM"], nets["COUT"] = f"{name}_sum", f"{name}_cout"
-            lines.append(source(f"{name}_src", f"{name}_src", src, phase, ramp))
+            lines.append(level_source(f"{name}_src", src, phase, ramp))
             role = "inv" if driver == LIBRARY_CELLS[writer.variant.library]["inv"] else "buf"
             lines.append(writer.instance(f"{name}_drv", role, {"A": f"{name}_src", "Y": f"{name}_in", "X": f"{name}_in"}))
             lines.append(writer.instance(f"{name}_dut", "adder", nets))
@@ -295,7 +285,7 @@ def add_deck(variants_drivers, corner, includes, count=VECTORS):
             node = f"{tag}_{pin.lower()}"
             nets[pin] = node
             role = "inv" if driver == LIBRARY_CELLS[writer.variant.library]["inv"] else "buf"
-            lines.append(source(f"{node}_src", f"{node}_src", src, phase, ramp))
+            lines.append(level_source(f"{node}_src", src, phase, ramp))
             lines.append(writer.instance(f"{node}_drv", role, {"A": f"{node}_src", "Y": node, "X": node}, f"{tag}_vdrv"))
             save.append(f"v({node})")
         lines.append(writer.instance(f"{tag}_dut", "adder", nets, f"{tag}_vdut"))
@@ -319,7 +309,7 @@ def chain_deck(writer, corner, includes, assignment):
         # The first CIN is low for a phase, rises for a phase, and falls
         src = [1, 0, 1] if INVERTING[cell] else [0, 1, 0]
         lines += ["", f"* launch from {cell}", f"V{tag}_add {tag}_vadd 0 {{vdd}}",
-                  source(f"{tag}_src", f"{tag}_src", src, phase, ramp)]
+                  level_source(f"{tag}_src", src, phase, ramp)]
         pins = {"A": f"{tag}_src", "B": "vpwr", "Y": f"{tag}_c0", "X": f"{tag}_c0"}
         lines.append(writer.instance(f"{tag}_launch", launch, pins))
         for stage in range(1, STAGES + 1):
