@@ -24,7 +24,7 @@ ADDER = decks.variants(["ul12_muxfa_1"])[0]
 def run(folder, text, files, kind):
     """One deck through the bench's own runner at tt."""
     job = (folder, text, files, kind, ("tt", ADDER, None))
-    seconds = compare.run_one(job, compare.spice_options())
+    seconds = compare.run_one(job, compare.char.spice_settings())
     print(f"compare: {folder.name} ran in {seconds:.1f} s")
     return folder
 

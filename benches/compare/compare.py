@@ -19,12 +19,15 @@ from decks import INPUTS, OUTPUTS, DeckError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import sta  # noqa: E402
 
+from ulring import char, tech  # noqa: E402
+
 CONFIG = "signoff/ul12.toml"
+CORNERS = char.corners()
 # Adders of the sign-off bench and of `make compare` when none is named
 ADDERS = ["ul12_muxfa_1"]
 KIT_CELLS = [decks.REFERENCE] + list(decks.LIBRARY_CELLS["kit"].values())
 KIT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-LIBERTY = {"tt": "lib/ul12__tt_025C_0v50.lib", "ss": "lib/ul12__ss_n40C_0v50.lib"}
+LIBERTY = {name: corner.lib for name, corner in CORNERS.items()}
 RESULTS = HERE / "results.txt"
 # Only a hung ngspice meets this; every window is fixed in simulated time
 HANG_GUARD = 4 * 3600
@@ -32,7 +35,7 @@ RAMP_SHARE = 0.1
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return tech.pdk_root() / "sky130A"
 
 
 # Drivers
@@ -192,7 +195,7 @@ def signoff_decks():
     writers = signoff_writers()
     includes = signoff_includes(writers)
     found = {}
-    for corner in decks.CORNERS:
+    for corner in decks.PHASE:
         found[HERE / f"arcs_{corner}.sp"] = decks.arcs_deck(writers, corner, includes)
         found[HERE / f"add_{corner}.sp"] = decks.add_deck(writers, corner, includes)
     return found
@@ -289,21 +292,10 @@ def kit_cells(build):
 
 
 def header(corner, files, options):
-    section, temperature = decks.CORNERS[corner]
-    library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise DeckError(f"no model library {library}")
-    lines = [f".lib {library} {section}", f".temp {temperature}", f".option {options}", ".param vdd=0.5"]
+    """Models, temperature, options and supply of the sign-off corner, and the cells' netlists."""
+    setting = CORNERS[corner]
+    lines = [char.models_line(setting), f".temp {setting.temp:g}", f".option {options}", f".param vdd={setting.vdd:g}"]
     return "\n".join(lines + [f".include {path}" for path in files]) + "\n"
-
-
-def spice_options():
-    import tomllib
-
-    try:
-        return tomllib.loads((ROOT / CONFIG).read_text())["spice"]["options"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise DeckError(f"{CONFIG}: cannot read the [spice] options ({error!r})") from None
 
 
 def jobs_for(adders, corners, build):
@@ -327,7 +319,9 @@ def jobs_for(adders, corners, build):
     return runs
 
 
-def run_one(job, options):
+def run_one(job, settings):
+    """One deck in its own folder, with the configuration's [spice] options and init lines."""
+    options, init = settings
     folder, text, files, kind, key = job
     if folder.exists():
         shutil.rmtree(folder)
@@ -335,7 +329,7 @@ def run_one(job, options):
     corner = key[0]
     lines = text.splitlines()
     (folder / "deck.sp").write_text("\n".join(lines[:2] + [header(corner, files, options)] + lines[2:]) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"] + init) + "\n")
     started = time.time()
     with open(folder / "run.log", "w") as log:
         try:
@@ -390,12 +384,12 @@ def main(argv=None):
             import results
 
             kit_cells(args.build)
-            options = spice_options()
+            settings = char.spice_settings()
             jobs = jobs_for(args.adders, args.corners, args.build)
-            print(f"compare: {len(jobs)} ngspice runs on {args.jobs} cores, options {options}", flush=True)
+            print(f"compare: {len(jobs)} ngspice runs on {args.jobs} cores, options {settings[0]}", flush=True)
 
             def work(job):
-                seconds = run_one(job, options)
+                seconds = run_one(job, settings)
                 print(f"compare: {job[0].relative_to(args.build)} in {seconds:.0f} s", flush=True)
                 return seconds, figures_of(job)
 
@@ -403,7 +397,7 @@ def main(argv=None):
                 done = list(pool.map(work, jobs))
             command = " ".join(["benches/compare/compare.py"] + (argv if argv is not None else sys.argv[1:]))
             results.write(RESULTS, args.adders, args.corners, jobs, done, command, args.build)
-    except (DeckError, MeasureError, KeyError, sta.StaError) as error:
+    except (DeckError, MeasureError, KeyError, sta.StaError, char.CharError, tech.TechError) as error:
         print(f"compare error: {error}", file=sys.stderr)
         return 1
     return 0

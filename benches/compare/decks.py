@@ -45,7 +45,6 @@ PHASE = {
 RAMP = {"tt": 0.5e-9, "ss": 10e-9}
 # Largest time step as a share of a phase
 STEPS = {"arcs": 2000, "chain": 2000, "add": 400}
-CORNERS = {"tt": ("tt", 25), "ss": ("ss", -40)}
 
 
 class DeckError(Exception):
@@ -80,16 +79,13 @@ def cell_file(variant, cell, build=ROOT / "build"):
 
 
 def ports(path, cell):
-    """Port order of a subcircuit."""
+    """Port order of a subcircuit, in upper case."""
+    from ulring import char
+
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DeckError(f"{path}: {error.strerror}") from None
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise DeckError(f"{path}: no .subckt {cell}")
-    return [word.upper() for word in match.group(1).split() if "=" not in word]
+        return [word.upper() for word in char.ports(path, cell) if "=" not in word]
+    except char.CharError as error:
+        raise DeckError(str(error)) from None
 
 
 class Writer:

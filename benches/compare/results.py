@@ -222,10 +222,10 @@ def corner_tables(adder, corner, figures, area, timings):
 def write(path, adders, corners, jobs, done, command, build):
     figures, seconds = collect(jobs, done)
     area = areas(adders)
+    import compare
+
     timings = {}
     for corner in corners:
-        import compare
-
         for adder in adders:
             tag = decks.variants([adder])[0].tag
             inverter = decks.LIBRARY_CELLS["ul12"]["inv"]
