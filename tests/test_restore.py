@@ -179,3 +179,30 @@ def test_transient_operating_point_fails(tmp_path):
     run = run_main(tmp_path, SCHEMATIC, script)
     assert run.returncode == 1
     assert "transient one" in run.stderr
+
+
+# Sweep step under the bench proof
+
+def test_step_scale_defaults_to_one():
+    print("restore: no SIGNOFF_STEP_SCALE gives the full sweep step")
+    assert margin.step_scale({}) == 1.0
+    assert "dc Vinput 0 $&vdd 0.0001" in margin.switch_circuit("xor")
+
+
+def test_half_scale_halves_the_sweep_step():
+    print("restore: step_scale 0.5 sweeps at 50 uV")
+    assert margin.step_scale({"SIGNOFF_STEP_SCALE": "0.5"}) == 0.5
+    assert "dc Vinput 0 $&vdd 5e-05" in margin.switch_circuit("xor", 0.5)
+
+
+@pytest.mark.parametrize("text", ["half", "", "0", "-0.5", "1.5", "nan", "inf"])
+def test_bad_step_scale_fails(text):
+    with pytest.raises(margin.MarginError) as error:
+        margin.step_scale({"SIGNOFF_STEP_SCALE": text})
+    print(f"restore: refused: {error.value}")
+
+
+def test_decks_integrate_with_the_bench_options():
+    print("restore: every deck carries the bench option line")
+    text = margin.deck("header.spice", "", "", "delivered levels")
+    assert f".option {margin.BENCH_OPTIONS}" in text.splitlines()

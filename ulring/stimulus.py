@@ -12,3 +12,51 @@ def level_source(name, levels, phase, ramp):
     if len(points) == 1:
         return f"V{name} {name} 0 {{{levels[0]}*vdd}}"
     return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+
+# Option line of every bench deck that the sign-off judges, after the [spice] line. These are the
+# characteriser's own integration settings, with abstol 1e-16 at both corners.
+BENCH_OPTIONS = "method=gear reltol=1e-3 trtol=0.15 abstol=1e-16"
+
+
+def step_grid(source, edges, first, share):
+    """Control lines that load the PWL source SOURCE with breakpoints after each input edge: the
+    nearest FIRST after it and each at most SHARE * step_scale further from the edge than the one
+    before, up to the next edge or the end of the run. ngspice shortens its step at every
+    breakpoint, so no step near a crossing spans more than that share of the crossing's own delay.
+    EDGES holds control expressions in rising order; the deck defines step_scale and tstop."""
+    if not edges or not 0 < share < 1 or first <= 0:
+        raise ValueError(f"step grid on {source}: {len(edges)} edges, share {share}, first {first}")
+    # A vector of one element is a scalar to ngspice, which cannot be indexed, so one spare is kept
+    lines = [
+        f"let grid_edges = vector({len(edges) + 1})",
+        *[f"let grid_edges[{index}] = {edge}" for index, edge in enumerate(edges)],
+        f"let grid_growth = 1 + {share:.6g}*step_scale",
+        "let grid_points = 0",
+        "let grid_pass = 0",
+        "while grid_pass < 2",
+        "  if grid_pass = 1",
+        "    let grid = vector(2*grid_points)*0",
+        "    let grid_points = 0",
+        "  end",
+        "  let grid_index = 0",
+        f"  while grid_index < {len(edges)}",
+        "    let grid_end = tstop",
+        f"    if grid_index < {len(edges) - 1}",
+        "      let grid_end = grid_edges[grid_index + 1]",
+        "    end",
+        f"    let grid_offset = {first:.6g}",
+        "    while grid_edges[grid_index] + grid_offset < grid_end",
+        "      if grid_pass = 1",
+        "        let grid[2*grid_points] = grid_edges[grid_index] + grid_offset",
+        "      end",
+        "      let grid_points = grid_points + 1",
+        "      let grid_offset = grid_offset*grid_growth",
+        "    end",
+        "    let grid_index = grid_index + 1",
+        "  end",
+        "  let grid_pass = grid_pass + 1",
+        "end",
+        f"alter @{source}[pwl] = grid",
+    ]
+    return lines

@@ -3,6 +3,7 @@
 
 import argparse
 import importlib.util
+import re
 import subprocess
 import sys
 import tempfile
@@ -16,6 +17,8 @@ spec.loader.exec_module(waves)
 
 DELAY = 0.5
 LOW, HIGH = 0.2, 0.8
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(t|g|meg|k|m|u|n|p|f)?$", re.IGNORECASE)
+ABSTOL = re.compile(r"(?<=\sabstol=)\S+", re.IGNORECASE)
 
 
 def cases(text):
@@ -35,6 +38,24 @@ def cases(text):
     return head, found
 
 
+def with_abstol(head, value):
+    """The header with the abstol of the check's own option line, the last one, set to VALUE."""
+    places = [number for number, line in enumerate(head) if line.lower().startswith(".option")]
+    if not places:
+        raise SystemExit("step_study: the deck holds no .option line")
+    last = places[-1]
+    if last + 1 < len(head) and head[last + 1].startswith("+"):
+        raise SystemExit("step_study: the last .option line is continued, so its abstol is not read")
+    found = ABSTOL.findall(head[last])
+    if len(found) != 1:
+        raise SystemExit(f"step_study: the last .option line holds {len(found)} abstol settings, not one: "
+                         f"{head[last]!r}")
+    if not NUMBER.match(found[0]):
+        raise SystemExit(f"step_study: abstol={found[0]} of the last .option line is no number")
+    line = ABSTOL.sub(f"{value:g}", head[last])
+    return head[:last] + [line] + head[last + 1:], found[0]
+
+
 def crossing(time, values, level, rising):
     """Time of the first crossing of LEVEL in the given sense."""
     found = [at for at, sense in waves.crossings(time, values, level) if sense == (1 if rising else -1)]
@@ -47,8 +68,12 @@ def measure(head, case, divisor, input_node, output_node, vdd, folder):
     alters, tran = case
     words = tran.split()
     step, stop, start, largest = (float(word) for word in words[1:5])
-    deck = head + alters + [f"tran {step:g} {stop:.12g} {start:g} {largest / divisor:g}",
-                            f"wrdata wave.txt v({input_node}) v({output_node})", "quit", ".endc", ".end"]
+    control = head.index(".control") + 1
+
+    # Keep ngspice on one thread
+    deck = head[:control] + ["set num_threads=1"] + head[control:] + alters + [
+        f"tran {step:g} {stop:.12g} {start:g} {largest / divisor:g}",
+        f"wrdata wave.txt v({input_node}) v({output_node})", "quit", ".endc", ".end"]
     (folder / "study.sp").write_text("\n".join(deck) + "\n")
     run = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True)
     if run.returncode != 0 or not (folder / "wave.txt").is_file():
@@ -72,17 +97,27 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--vdd", type=float, default=0.5)
     parser.add_argument("--divisors", default="1,10,100,1000")
+    parser.add_argument("--abstol", type=float, help="also run each step with this abstol in the check's option line")
     args = parser.parse_args(argv)
     head, found = cases(Path(args.deck).read_text())
     if not 0 <= args.case < len(found):
         raise SystemExit(f"step_study: the deck holds {len(found)} cases")
-    print(f"step_study: {args.deck} case {args.case}: {' '.join(found[args.case][0])}")
+    print(f"step_study: {args.deck} case {args.case}: {' '.join(found[args.case][0])}", flush=True)
+
+    # Pair the check's own header with the changed one
+    heads = [("", head)]
+    if args.abstol is not None:
+        changed, own = with_abstol(head, args.abstol)
+        heads.append((f", abstol {args.abstol:g}", changed))
+        print(f"step_study: abstol {own} of the check's option line also run as {args.abstol:g}", flush=True)
+
     for divisor in (float(value) for value in args.divisors.split(",")):
-        with tempfile.TemporaryDirectory(prefix="step_study_") as folder:
-            largest, points, delay, transition = measure(head, found[args.case], divisor, args.input, args.output,
-                                                         args.vdd, Path(folder))
-        print(f"step_study: largest step {largest * 1e6:.4g} us, {points} points: delay {delay * 1e6:.5g} us, "
-              f"transition {transition * 1e6:.5g} us")
+        for label, text in heads:
+            with tempfile.TemporaryDirectory(prefix="step_study_") as folder:
+                largest, points, delay, transition = measure(text, found[args.case], divisor, args.input,
+                                                             args.output, args.vdd, Path(folder))
+            print(f"step_study: largest step {largest * 1e6:.4g} us{label}, {points} points: "
+                  f"delay {delay * 1e6:.5g} us, transition {transition * 1e6:.5g} us", flush=True)
     return 0
 
 

@@ -1,4 +1,5 @@
 * ul12_inv_1 leakage at the configured gmin against the floor of 1e-21 S
+.option method=gear reltol=1e-3 trtol=0.15 abstol=1e-16
 
 * VPWR sits at 0 V and VGND at -VDD. At 0.5 V the last bit of a node voltage
 * across the models' series resistances is about 5e-18 A, 5 % of the leakage.

@@ -2,6 +2,7 @@
 # Restoring margins of ul12_muxfa_1
 
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -14,6 +15,13 @@ CELL = "ul12_muxfa_1"
 POWER, GROUND = "VPWR", "VGND"
 PORTS = ["A", "B", "CIN", "COUT", "SUM", "VPWR", "VGND", "VPB", "VNB"]
 TIMEOUT = 600
+# Sweep step of the switching points at step_scale 1
+SWEEP_STEP = 1e-4
+
+# Find the project's package from the bare python3 that signoff runs the command with
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from ulring.stimulus import BENCH_OPTIONS  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
 sizing = importlib.util.module_from_spec(spec)
@@ -190,8 +198,8 @@ def level_circuit():
     return "\n".join(lines)
 
 
-def switch_circuit(role):
-    """The restoring inverter of one multiplexer with its input swept."""
+def switch_circuit(role, scale=1.0):
+    """The restoring inverter of one multiplexer with its input swept, at SCALE times the sweep step."""
     node, inverse = NODES[role]
     a, b, carry_in = next(iter(CASES[role].values()))
     line = instance("sweep", role, a, b, carry_in, FREE[role]).replace("sweep_" + node + " ", "input ", 1)
@@ -201,7 +209,7 @@ def switch_circuit(role):
         line,
         ".control",
         "set num_threads=1",
-        "dc Vinput 0 $&vdd 0.1m",
+        f"dc Vinput 0 $&vdd {SWEEP_STEP * scale:.6g}",
         f"meas dc switch_{role} when v(output)=v(input)",
         ".endc",
     ])
@@ -211,6 +219,7 @@ def deck(header, subcircuits, circuit, title):
     return "\n".join([
         f"{title} of {CELL} with one keeper gated off",
         f".include {header}",
+        f".option {BENCH_OPTIONS}",
         ".csparam vdd={vdd}",
         subcircuits,
         "VPWR VPWR 0 {vdd}",
@@ -226,11 +235,24 @@ def margins(results):
     return {role: 1000 * (min(results[name] for name in names) - results[f"switch_{role}"]) for role, names in LEVELS.items()}
 
 
+def step_scale(environ):
+    """The bench proof's step_scale, which signoff passes as SIGNOFF_STEP_SCALE; 1 without it."""
+    text = environ.get("SIGNOFF_STEP_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise MarginError(f"SIGNOFF_STEP_SCALE={text!r} is not a number") from None
+    if not math.isfinite(scale) or not 0 < scale <= 1:
+        raise MarginError(f"SIGNOFF_STEP_SCALE={text!r} is not within (0, 1]")
+    return scale
+
+
 def main():
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
         raise MarginError(f"{error.args[0]} is not set; run this through signoff") from None
+    scale = step_scale(os.environ)
     ports, body = read_subckt(netlist.read_text(), CELL)
     if ports != PORTS:
         raise MarginError(f"{CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
@@ -241,7 +263,7 @@ def main():
     names = [name for names in LEVELS.values() for name in names] + [f"switch_{role}" for role in LEVELS]
     decks = {"levels": deck(header, subcircuits, level_circuit(), "delivered levels")}
     for role in LEVELS:
-        decks[f"switch_{role}"] = deck(header, subcircuits, switch_circuit(role), f"{role} switching point")
+        decks[f"switch_{role}"] = deck(header, subcircuits, switch_circuit(role, scale), f"{role} switching point")
     output = ""
     for name, text in decks.items():
         path = folder / f"{name}.sp"

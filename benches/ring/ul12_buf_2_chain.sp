@@ -1,6 +1,8 @@
 ul12_buf_2 delays of one buffer driven and loaded as in the ring
 .csparam vdd={vdd}
-.param hold=1m
+.param hold=1m step_scale=1
+.csparam step_scale={step_scale}
+.option method=gear reltol=1e-3 trtol=0.15 abstol=1e-16
 
 * two buffers shape the edge, X3 is measured, two buffers load it
 VPWR vpwr 0 {vdd}
@@ -28,7 +30,7 @@ if m_scale le 0
 end
 let hold = 100*m_scale
 let stop = 3*hold
-let step = m_scale/100
+let step = step_scale*m_scale/100
 alterparam hold = $&hold
 reset
 tran $&step $&stop 0 $&step

@@ -1,5 +1,8 @@
 ul12_buf_2 rise and fall in a ring of ten buffers and one inverter
+.param step_scale=1
 .csparam vdd={vdd}
+.csparam step_scale={step_scale}
+.option method=gear reltol=1e-3 trtol=0.15 abstol=1e-16
 
 * ring, closed by the inverter
 VPWR vpwr 0 {vdd}
@@ -27,7 +30,9 @@ let high = 0.8*vdd
 
 * double the window until X5's output has risen five times
 * The period differs about a hundredfold between tt and ss, so the window is
-* found from the run and bounded by a count, never set per corner.
+* found from the run and bounded by a count, never set per corner. The ring has
+* no input edge to place breakpoints after, and the window ends within ten
+* periods, so a step of a 20000th of it is at most an 80th of one stage's delay.
 let window = 10u
 let rises = 0
 let tries = 0
@@ -38,7 +43,7 @@ while rises lt 5
   end
   let window = 2*window
   let tries = tries + 1
-  let step = window/20000
+  let step = step_scale*window/20000
   tran $&step $&window 0 $&step
   let above = v(n5) gt mid
   let points = length(above)

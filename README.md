@@ -76,6 +76,17 @@ sign-off runs the arcs and the additions at tt and ss as the benches
 After you edit the deck writer, run `benches/compare/compare.py write` to write
 those four decks again.
 
+`make bench-proof` runs each sign-off bench listed in `benches/proof.toml`
+through `signoff sim` at `step_scale=1` and at `step_scale=0.5`, which halves
+the deck's largest time step and the share of its breakpoint grid near each
+input edge. It fails naming any listed figure that moves by more than 1 % of
+its value at the half step, any 0/1 figure that changes, and any run that
+gives no value or an unreadable one. A row that misses its bar is only noted,
+because `signoff run` judges the rows. The benches run side by side on at most
+`JOBS` cores, each bench's output is kept in `build/bench_proof/BENCH.txt`,
+and `build/bench_proof/moves.csv` holds every move for the documents.
+`make test` runs it after the block and the kit and before the sign-off.
+
 ## Using the library
 
 `verilog/ul12.v` holds the functional models with their `specify` delays.
