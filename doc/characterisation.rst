@@ -313,16 +313,76 @@ these files passes liberty (86 items), logic (29 items) and rebuilt (4
 items), and 341 of the 347 arcs items. Every item of ul12_muxfa_1 passes at
 both corners. The six that miss are the 32 ms slew into ul12_buf_2 (A to X,
 rise and fall, 1 fF) and into B of ul12_nand2_1 (Y fall, 2 fF) at ss, delay
-and transition each. The check simulates those with a largest step of
-5.34 ms, a tenth of the ramp, and steps over the output's edge.
-``benches/arcs/step_study.py`` runs the check's own deck with its largest
-step cut tenfold, a hundredfold and a thousandfold, and it then lands on the
-table (ul12_buf_2 rise delay 4533 us at the check's step, then 5949, 5965 and
-5965 us against the table's 5965 us). These six stand in ``signoff/pending``
-as 'tool:' rows with their figures, and ``tests/test_char_check.py``
-simulates the same entries in a deck of its own. The figures are from the
-sizing of ul12_buf_2 in ``doc/row_cell_sizing.rst``. With the former sizing
-only the rise of ul12_buf_2 missed.
+and transition each, all at the check's third bend. Two settings of the
+check cause them. It writes its own ``.option`` line after the project's,
+with an abstol of 1.74e-14 A for ul12_buf_2 and 1.19e-14 A for
+ul12_nand2_1, so the [spice] section cannot reach it, and it simulates those
+ramps with a largest step of 5.34 ms, a tenth of the ramp, which steps over
+the output's edge. ``benches/arcs/step_study.py`` reruns one case of the
+check's own deck with its largest step cut tenfold, a hundredfold and a
+thousandfold, and with ``--abstol 1e-16`` it also reruns each step with only
+that abstol changed in the check's option line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - check
+     - abstol 1e-16 at 5.34 ms
+     - own abstol at 534 us
+     - own abstol at 53.4 us
+     - table
+   * - ul12_buf_2 A fall, delay
+     - -793.9 us
+     - 637.6 us
+     - 615.4 us
+     - 637.5 us
+     - 636.1 us
+   * - ul12_buf_2 A fall, transition
+     - 2233 us
+     - 658.2 us
+     - 719.6 us
+     - 655.0 us
+     - 656.0 us
+   * - ul12_buf_2 A rise, delay
+     - 4533 us
+     - 5961 us
+     - 5949 us
+     - 5965 us
+     - 5965 us
+   * - ul12_buf_2 A rise, transition
+     - 2222 us
+     - 695.8 us
+     - 746.4 us
+     - 692.7 us
+     - 693.4 us
+   * - ul12_nand2_1 B fall, delay
+     - 769.5 us
+     - 1300.7 us
+     - 1281.5 us
+     - 1309.4 us
+     - 1309 us
+   * - ul12_nand2_1 B fall, transition
+     - 3624 us
+     - 2226.2 us
+     - 2279.5 us
+     - 2208.9 us
+     - 2211 us
+
+The figures come from ``signoff run signoff/ul12.toml --only arcs`` on
+commit c31db3c and ``step_study.py`` on its decks ``arcs1-0.sp`` (cases 9
+and 13 of ul12_buf_2, case 23 of ul12_nand2_1). The abstol alone brings
+every item within 0.7 % of its table at the check's own step, while the
+tenfold finer step alone still leaves the ul12_buf_2 transitions 7.6 % and
+9.7 % off. The check reports the ul12_nand2_1 item from the side state of its
+``arcs3-0.sp`` deck (B toggled before the ramp), which gives 769.5 us and,
+with abstol 1e-16, 1300.6 us. Note that ``step_study.py`` keeps only each
+case's own ``alter`` lines, while ngspice carries the alters of earlier
+cases over, so on case 23 it starts from A as the netlist drives it rather
+than held high. The six items stand in ``signoff/pending`` as 'tool:' rows
+keyed to their arcs with the bend open (``bend*``), because a rebuilt table
+can move the bend, and ``tests/test_char_check.py`` simulates the same
+entries in a deck of its own.
 
 The sign-off never samples the top slew row against its max_capacitance, so
 ``tests/test_char_check.py`` also runs the top entry (top slew, top load) of
@@ -401,9 +461,9 @@ way. The present settings need about 40 minutes (2394 s) of ngspice time for bot
 corners, so a machine with two cores spends about 20 minutes on ``make char``
 alone.
 
-The sign-off's chain, restore and gmin benches run with the [spice] options
-alone, that is with ngspice's default abstol of 1 pA. Their ss figures have
-not been checked against a tighter abstol.
+The sign-off's benches integrate with the characteriser's settings and an
+abstol of 1e-16 A from an option line of their own, and a listed set of their
+figures is proved at half the step (``doc/benches.rst``).
 
 Windows are doubled for each step of the shared timeline, so one slow arc
 lengthens that step for every cell, and the leakage subtracted from its

@@ -514,3 +514,65 @@ absolute tolerance of 1e-12 unless told otherwise, which no femtojoule or
 attowatt figure can fail. Three older tests had the same blind spot
 (``tests/test_gmin.py``, ``tests/test_sizing.py``, ``tests/test_gds.py``)
 and now compare in the same way.
+
+Review of the bench standard
+----------------------------
+
+This review reran the sign-off's chain deck alone with only its step or its
+options changed, ran the chain and ring decks on the schematics, and reran
+the arcs check's decks with only the abstol changed. Each row is now held by
+what the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - fault
+     - repair
+     - covered by
+   * - U1
+     - With gear at ss alone, the tt chain figures failed a 1 % half-step
+       proof: on the schematics a ul12_buf_2 fall read 10.59, 10.54 and
+       10.78 us at 384, 192 and 96 ns (trapezoidal, default abstol), and the
+       extracted deck moved 1.6 % from 384 to 154 ns. A deck serves both
+       corners and cannot carry an option line for ss alone.
+     - Every judged deck integrates with gear, reltol 1e-3, trtol 0.15 and
+       abstol 1e-16 at both corners from one option line of its own
+       (``BENCH_OPTIONS`` in ``ulring/stimulus.py``).
+     - ``tests/test_bench_standard.py`` (the line in every deck) and
+       ``make bench-proof``, which ``make test`` runs before the sign-off
+       (``doc/benches.rst``).
+   * - U2
+     - A step tied to the fastest figure of the ss comparison arcs (5.97 us
+       to 9.76 ms in one 0.3 s window) would need about 500,000 time points.
+     - The step is bounded near each input edge by breakpoints that grow by
+       8 % of their distance from the edge, as the characteriser places
+       them, and elsewhere by a stated share of the window. The bench proof
+       has its own line in the stage times.
+     - ``tests/test_stimulus.py`` (the grid's points and their spacing at
+       both scales, and its refusals) and ``make bench-proof``.
+   * - B1
+     - The sign-off's chain bench was not converged at ss. chain_a0 rerun at
+       its own 65.536 ms phase read a rising carry of 19.42 ms behind
+       ul12_nand2_1 as signed off, 22.50 ms at a tenth of the step and
+       21.54 ms with gear and abstol 1e-16 at the signed-off step. The window
+       search quadrupled the window, and with it the step, until stage 16
+       settled.
+     - The chain decks find the window at loose settings and then run it at
+       the deck's own settings with breakpoints after both launch edges, so
+       the step near an edge no longer grows with the window. The rising
+       carry now reads CHAIN_RISE_NOW.
+     - ``make bench-proof`` (chain_a0 and chain_a1 at tt and ss) and
+       ``tests/test_chain.py`` (the committed decks equal their generator).
+   * - B2
+     - The six 'tool:' rows of the arcs check named the step as the cause.
+       The check writes its own option line after the project's, with an
+       abstol near 1e-14 A, and on its own decks at its own 5.34 ms step that
+       abstol alone set to 1e-16 brings each item within 0.7 % of its table.
+     - The rows name both causes with ``benches/arcs/step_study.py
+       --abstol 1e-16`` reruns of the check's decks, and are keyed to their
+       arcs with the bend open (``bend*``).
+     - ``signoff/pending``, ``doc/characterisation.rst`` (Checks),
+       ``tests/test_step_study_abstol.py`` (the deck rewriting) and
+       ``tests/test_char_check.py::test_entry_the_arcs_check_steps_over``.

@@ -93,7 +93,8 @@ def test_energy_of_a_known_load(tmp_path):
     lines = decks.header_lines("ul12_inv_1 into 1 pF", [])
     lines += ["Vsupply vinv 0 {vdd}", decks.level_source("in", [1, 0, 1], phase, decks.RAMP["tt"]),
               writer.instance("inv", "inv", {"A": "in", "Y": "out"}, "vinv"), f"Cload out 0 {load:g}", ""]
-    lines += decks.control(["v(in)", "v(out)", "i(Vsupply)"], "waves.txt", 3 * phase, phase / 2000) + [".end", ""]
+    lines += decks.control(["v(in)", "v(out)", "i(Vsupply)"], "waves.txt", 3 * phase, phase / 2000, [phase, 2 * phase],
+                           decks.RAMP["tt"]) + [".end", ""]
     folder = run(tmp_path / "energy", "\n".join(lines), writer.files(["inv"]), "energy")
     waves = measure.read_waves(folder / "waves.txt", 3 * phase)
     time, current = waves["time"], waves["vsupply#branch"]

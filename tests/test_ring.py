@@ -38,7 +38,7 @@ def ramp_wave(period, edges, top=0.5):
 
 
 def simulate(tmp_path, deck, sources, params=""):
-    netlist = f"figure test\n.csparam vdd=0.5\n{params}{sources}\nR4 n4 0 1meg\n{control_block(deck)}\n.end\n"
+    netlist = f"figure test\n.csparam vdd=0.5\n.param step_scale=1\n.csparam step_scale={{step_scale}}\n{params}{sources}\nR4 n4 0 1meg\n{control_block(deck)}\n.end\n"
     (tmp_path / "test.sp").write_text(netlist)
     done = subprocess.run(["ngspice", "-b", "test.sp"], cwd=tmp_path, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=300)

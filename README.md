@@ -17,8 +17,9 @@ make test
 ```
 
 This sets up `.venv` with `python3` (set `PYTHON` to use another
-interpreter), builds every view, extracts the cells, runs pytest on them and
-runs `signoff run signoff/ul12.toml`. `PDK_ROOT` defaults to `/opt/pdk` in the
+interpreter), builds every view, extracts the cells, characterises them,
+routes the block, proves the sign-off benches at half their step, runs pytest
+and runs `signoff run signoff/ul12.toml`. `PDK_ROOT` defaults to `/opt/pdk` in the
 Makefile, the tests and the benches alike, and a missing kit fails the run.
 
 `make views` runs the generators alone (GDS, .mag and LEF into `build/`) in a
@@ -76,16 +77,19 @@ sign-off runs the arcs and the additions at tt and ss as the benches
 After you edit the deck writer, run `benches/compare/compare.py write` to write
 those four decks again.
 
-`make bench-proof` runs each sign-off bench listed in `benches/proof.toml`
-through `signoff sim` at `step_scale=1` and at `step_scale=0.5`, which halves
-the deck's largest time step and the share of its breakpoint grid near each
-input edge. It fails naming any listed figure that moves by more than 1 % of
+Every bench that the sign-off judges integrates with gear, reltol 1e-3, trtol
+0.15 and abstol 1e-16 from an option line of its own, and declares
+`.param step_scale=1`, which scales its largest step and a grid of
+breakpoints after each input edge (see `doc/benches.rst`). `make bench-proof`
+runs each bench of `benches/proof.toml` through `signoff sim` at
+`step_scale=1` and at `step_scale=0.5`, one call for each bench and corner on
+two cores, and fails naming any listed figure that moves by more than 1 % of
 its value at the half step, any 0/1 figure that changes, and any run that
 gives no value or an unreadable one. A row that misses its bar is only noted,
-because `signoff run` judges the rows. The benches run side by side on at most
-`JOBS` cores, each bench's output is kept in `build/bench_proof/BENCH.txt`,
-and `build/bench_proof/moves.csv` holds every move for the documents.
-`make test` runs it after the block and the kit and before the sign-off.
+because `signoff run` judges the rows. Each call's output is kept in
+`build/bench_proof/BENCH.CORNER.txt`, and `build/bench_proof/moves.csv` holds
+every move. `make test` runs it after the block and the kit and before
+pytest and the sign-off.
 
 ## Using the library
 
