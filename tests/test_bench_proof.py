@@ -425,3 +425,14 @@ def test_shortened_run_line_is_read():
     output = bench_proof.read_output(text, "block_add4_ss")
     print(f"bench proof: runs {sorted(output.runs)}, unreadable {output.unreadable}")
     assert sorted(output.runs) == [("ss", 0.5), ("ss", 1.0)] and output.unreadable == []
+
+
+def test_runner_starts_in_list_order_ss_first(fake, tmp_path):
+    store(fake, "restore", "restore")
+    store(fake, "floor_post", "post")
+    post = POST_TABLE.replace('["ss"]', '["tt", "ss"]')
+    bench_proof.prove(write_list(tmp_path, RESTORE_LIST + post), jobs=2, out=tmp_path / "out", log=lambda text: None)
+    starts = [line.split()[4] + " " + line.split()[6] for line in (fake / "calls.log").read_text().splitlines()
+              if line.startswith("start")]
+    print(f"bench proof: calls in the order {starts}")
+    assert starts == ["restore ss", "restore tt", "floor_post ss", "floor_post tt"]

@@ -362,9 +362,8 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
             moves.extend(found)
             failures.extend(f"{label}: {reason}" for reason in failed)
 
-    # Start the ss runs first, because they take longest
-    work = [(entry, corner) for entry in entries for corner in entry.corners]
-    work.sort(key=lambda job: job[1] != "ss")
+    # Start in the list's order, each bench's ss run first, so the longest runs lead
+    work = [(entry, corner) for entry in entries for corner in sorted(entry.corners, key=lambda name: name != "ss")]
     with ThreadPoolExecutor(max_workers=len(work)) as pool:
         list(pool.map(run, work))
 
