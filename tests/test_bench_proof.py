@@ -213,6 +213,12 @@ def test_exit_with_every_row_met_fails():
 
 # The list of figures
 
+def no_pending(tmp_path, text=""):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
 def write_list(tmp_path, text):
     path = tmp_path / "proof.toml"
     path.write_text(text)
@@ -308,16 +314,18 @@ def test_runner_passes_on_a_stored_output(fake, tmp_path):
     store(fake, "restore", "restore")
     store(fake, "floor_post", "post")
     lines = []
-    entries, moves, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST + POST_TABLE), jobs=8,
-                                                    out=tmp_path / "out", log=lines.append)
+    entries, moves, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST + POST_TABLE),
+                                                    pending=no_pending(tmp_path), jobs=8, out=tmp_path / "out",
+                                                    log=lines.append)
     print("\n".join(lines))
     calls = sorted(line.split(" ", 2)[2] for line in (fake / "calls.log").read_text().splitlines()
                    if line.startswith("start"))
     runs = tmp_path / "out" / "runs"
     assert failures == [] and len(moves) == 7
-    assert calls == [f"sim signoff/ul12.toml floor_post --corner ss --at step_scale=1,0.5 -j 2 --out {runs / 'floor_post.ss'}",
-                     f"sim signoff/ul12.toml restore --corner ss --at step_scale=1,0.5 -j 2 --out {runs / 'restore.ss'}",
-                     f"sim signoff/ul12.toml restore --corner tt --at step_scale=1,0.5 -j 2 --out {runs / 'restore.tt'}"]
+    call = "sim signoff/ul12.toml {} --corner {} --at step_scale=1,0.5 -j 2 --out {}"
+    assert calls == [call.format("floor_post", "ss", runs / "floor_post.ss"),
+                     call.format("restore", "ss", runs / "restore.ss"),
+                     call.format("restore", "tt", runs / "restore.tt")]
     assert (tmp_path / "out" / "restore.tt.txt").read_text() == sample("restore")
     rows = (tmp_path / "out" / "moves.csv").read_text().splitlines()
     assert rows[0] == "bench,corner,figure,full,half,move_pct"
@@ -327,7 +335,8 @@ def test_runner_passes_on_a_stored_output(fake, tmp_path):
 def test_runner_fails_on_a_non_zero_exit(fake, tmp_path):
     store(fake, "restore", "restore", status=2)
     lines = []
-    _, moves, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), jobs=2, out=tmp_path / "out",
+    _, moves, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), pending=no_pending(tmp_path), jobs=2,
+                                              out=tmp_path / "out",
                                               log=lines.append)
     print("\n".join(lines))
     assert sorted(failure.split(" (")[0] for failure in failures) == ["restore ss: signoff sim exited with 2",
@@ -337,7 +346,8 @@ def test_runner_fails_on_a_non_zero_exit(fake, tmp_path):
 
 def test_runner_fails_on_a_missed_figure(fake, tmp_path, capsys):
     (fake / "restore.txt").write_text(with_value(sample("restore"), "tt", "1.0", "restore_carry", "180"))
-    arguments = ["--list", str(write_list(tmp_path, RESTORE_LIST)), "--jobs", "2", "--out", str(tmp_path / "out")]
+    arguments = ["--list", str(write_list(tmp_path, RESTORE_LIST)), "--jobs", "2", "--out", str(tmp_path / "out"),
+                 "--pending", str(no_pending(tmp_path))]
     assert bench_proof.main(arguments) == 1
     captured = capsys.readouterr()
     print(captured.out + captured.err)
@@ -350,8 +360,8 @@ def test_runner_times_out(fake, tmp_path):
     store(fake, "restore", "restore", sleep=60)
     lines = []
     start = time.monotonic()
-    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), jobs=2, out=tmp_path / "out",
-                                          timeout=1, log=lines.append)
+    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), pending=no_pending(tmp_path), jobs=2,
+                                          out=tmp_path / "out", timeout=1, log=lines.append)
     seconds = time.monotonic() - start
     print("\n".join(lines) + f"\nbench proof: returned after {seconds:.1f} s")
     assert {"restore ss: signoff sim timed out", "restore tt: signoff sim timed out"} <= set(failures)
@@ -364,7 +374,8 @@ def test_runner_keeps_within_the_cores(fake, tmp_path, jobs, most):
     store(fake, "restore", "restore", sleep=1)
     store(fake, "floor_post", "post", sleep=1)
     post = POST_TABLE.replace('["ss"]', '["tt", "ss"]')
-    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST + post), jobs=jobs,
+    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST + post), pending=no_pending(tmp_path),
+                                          jobs=jobs,
                                           out=tmp_path / "out", log=lambda text: None)
 
     # Count the calls that run at once, two cores each
@@ -431,8 +442,56 @@ def test_runner_starts_in_list_order_ss_first(fake, tmp_path):
     store(fake, "restore", "restore")
     store(fake, "floor_post", "post")
     post = POST_TABLE.replace('["ss"]', '["tt", "ss"]')
-    bench_proof.prove(write_list(tmp_path, RESTORE_LIST + post), jobs=2, out=tmp_path / "out", log=lambda text: None)
+    bench_proof.prove(write_list(tmp_path, RESTORE_LIST + post), pending=no_pending(tmp_path), jobs=2,
+                      out=tmp_path / "out", log=lambda text: None)
     starts = [line.split()[4] + " " + line.split()[6] for line in (fake / "calls.log").read_text().splitlines()
               if line.startswith("start")]
     print(f"bench proof: calls in the order {starts}")
     assert starts == ["restore ss", "restore tt", "floor_post ss", "floor_post tt"]
+
+
+# Misses that signoff/pending lists
+
+LISTED = "proof:restore:tt:restore_carry  moves 1.8 % at half the step in this case\n"
+
+
+def test_listed_miss_does_not_fail(fake, tmp_path, capsys):
+    (fake / "restore.txt").write_text(with_value(sample("restore"), "tt", "1.0", "restore_carry", "180"))
+    arguments = ["--list", str(write_list(tmp_path, RESTORE_LIST)), "--jobs", "2", "--out", str(tmp_path / "out"),
+                 "--pending", str(no_pending(tmp_path, "plan:other  not built\n" + LISTED))]
+    assert bench_proof.main(arguments) == 0
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert "restore tt restore_carry: 180 / 176.8 (1.810 %)  LISTED MISS" in captured.out
+    assert "listed miss proof:restore:tt:restore_carry: 1.810 %" in captured.out
+
+
+def test_listed_figure_that_holds_fails(fake, tmp_path):
+    store(fake, "restore", "restore")
+    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), pending=no_pending(tmp_path, LISTED),
+                                          jobs=2, out=tmp_path / "out", log=lambda text: None)
+    print(f"bench proof: {failures}")
+    assert len(failures) == 1 and "remove the row" in failures[0]
+
+
+def test_listed_miss_of_no_listed_figure_fails(fake, tmp_path):
+    store(fake, "restore", "restore")
+    pending = no_pending(tmp_path, "proof:restore:tt:level_carry  not in the list\n")
+    _, _, failures, _ = bench_proof.prove(write_list(tmp_path, RESTORE_LIST), pending=pending,
+                                          jobs=2, out=tmp_path / "out", log=lambda text: None)
+    print(f"bench proof: {failures}")
+    assert failures == [f"proof:restore:tt:level_carry stands in {pending} but names no figure of the list"]
+
+
+@pytest.mark.parametrize("text", ["proof:restore:tt  no figure\n", "proof:restore:tt:restore_carry\n",
+                                  "proof:restore::restore_carry  no corner\n", LISTED + LISTED],
+                         ids=["three parts", "no reason", "empty corner", "twice"])
+def test_garbled_listed_miss_fails(tmp_path, text):
+    with pytest.raises(bench_proof.ProofError) as error:
+        bench_proof.listed_misses(no_pending(tmp_path, text))
+    print(f"bench proof: refused: {error.value}")
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(bench_proof.ProofError):
+        bench_proof.listed_misses(tmp_path / "nothing")

@@ -10,13 +10,14 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .tech import ROOT, TechError, read_toml
 
 CONFIG = "signoff/ul12.toml"
 LIST = ROOT / "benches" / "proof.toml"
+PENDING = ROOT / "signoff" / "pending"
 OUT = ROOT / "build" / "bench_proof"
 FULL, HALF = 1.0, 0.5
 TIMEOUT = 90 * 60
@@ -54,12 +55,17 @@ class Move:
     share: float
     missed: bool
     equal: bool
+    listed: bool = False
+
+    @property
+    def key(self):
+        return f"proof:{self.bench}:{self.corner}:{self.name}"
 
     @property
     def line(self):
         share = "must not change" if self.equal else f"{self.share * 100:.3f} %"
-        return (f"{self.bench} {self.corner} {self.name}: {self.full:.5g} / {self.half:.5g} ({share})"
-                f"{'  MISS' if self.missed else ''}")
+        mark = "  LISTED MISS" if self.missed and self.listed else "  MISS" if self.missed else ""
+        return f"{self.bench} {self.corner} {self.name}: {self.full:.5g} / {self.half:.5g} ({share}){mark}"
 
 
 @dataclass
@@ -123,6 +129,26 @@ def value(text):
         return float(text)
     except ValueError:
         return None
+
+
+def listed_misses(path=PENDING):
+    """Keys of the proof's misses that signoff/pending lists (proof:BENCH:CORNER:FIGURE), each with its reason."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ProofError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in lines:
+        words = line.split(None, 1)
+        if not words or not words[0].startswith("proof:"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) != 4 or not all(parts[1:]) or len(words) < 2:
+            raise ProofError(f"{path}: {words[0]} is not proof:BENCH:CORNER:FIGURE with a reason")
+        if words[0] in found:
+            raise ProofError(f"{path}: {words[0]} is listed twice")
+        found[words[0]] = words[1].strip()
+    return found
 
 
 def read_output(text, bench):
@@ -307,8 +333,9 @@ def say(text):
     print(text, flush=True)
 
 
-def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG):
+def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG, pending=PENDING):
     limit, entries = settings(path)
+    listed = listed_misses(pending)
     jobs = jobs or os.cpu_count() or 1
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -346,6 +373,7 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
                 except (ProofError, OSError) as error:
                     unread.append(f"{corner} step_scale={scale:g}: {error}")
         found, failed = judge(entry, output, limit, (corner,))
+        found = [replace(item, listed=item.key in listed) for item in found]
         failed = unread + failed
         status = exit_failure(code, output, text)
         if status:
@@ -367,6 +395,15 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
     with ThreadPoolExecutor(max_workers=len(work)) as pool:
         list(pool.map(run, work))
 
+    # Every listed miss must still miss, or its row must go
+    measured = {item.key: item for item in moves}
+    for key in listed:
+        if key in measured and not measured[key].missed:
+            failures.append(f"{key} stands in {pending} but moves by {measured[key].share * 100:.3f} %; remove the row")
+        elif key not in measured and not any(key == f"proof:{entry.bench}:{corner}:{name}" for entry in entries
+                                             for corner in entry.corners for name in entry.names + entry.equal):
+            failures.append(f"{key} stands in {pending} but names no figure of the list")
+
     # Write the moves for the documents
     order = {(entry.bench, corner): number for number, (entry, corner) in
              enumerate((entry, corner) for entry in entries for corner in entry.corners)}
@@ -385,15 +422,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--list", default=str(LIST))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        entries, moves, failures, limit = prove(Path(args.list), args.jobs, Path(args.out))
+        entries, moves, failures, limit = prove(Path(args.list), args.jobs, Path(args.out), pending=Path(args.pending))
     except ProofError as error:
         print(f"bench proof: FAILED: {error}", file=sys.stderr)
         return 1
-    misses = [f"{item.bench} {item.corner} {item.name}" for item in moves if item.missed]
+    misses = [f"{item.bench} {item.corner} {item.name}" for item in moves if item.missed and not item.listed]
+    for item in moves:
+        if item.missed and item.listed:
+            print(f"bench proof: listed miss {item.key}: {item.share * 100:.3f} % (signoff/pending)")
     if misses or failures:
         print(f"bench proof: FAILED: {len(misses)} of {len(moves)} figures move beyond "
               f"{limit * 100:g} % or change, and {len(failures)} failures: " + "; ".join(misses + failures),
