@@ -277,24 +277,6 @@ def judge(entry, output, limit, corners=None):
     return moves, failures
 
 
-class Cores:
-    """Cores that the calls take before they start and give back when they end."""
-
-    def __init__(self, total):
-        self.free = total
-        self.condition = threading.Condition()
-
-    def take(self, count):
-        with self.condition:
-            self.condition.wait_for(lambda: self.free >= count)
-            self.free -= count
-
-    def give(self, count):
-        with self.condition:
-            self.free += count
-            self.condition.notify_all()
-
-
 def simulate(entry, corner, cores, out, timeout=TIMEOUT, config=CONFIG):
     """Output and exit status of one signoff sim of a bench at one corner and both steps,
     with None as the status after a time-out. Each call has a run folder of its own, so the
@@ -342,14 +324,13 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
     log(f"bench proof: {len(entries)} benches on {jobs} cores, figures at the full step / half of it, "
         f"limit {limit * 100:g} %")
 
-    cores, lock = Cores(jobs), threading.Lock()
+    lock = threading.Lock()
     moves, failures = [], []
+    count = min(2, jobs)
 
     def run(job):
         entry, corner = job
         label = f"{entry.bench} {corner}"
-        count = min(2, jobs)
-        cores.take(count)
         try:
             with lock:
                 log(f"bench proof: {label} started on {count} cores")
@@ -359,8 +340,6 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
                 log(f"bench proof: {label}: FAILED: {error}")
                 failures.append(f"{label}: {error}")
             return
-        finally:
-            cores.give(count)
 
         # Take each run's figures from its logs, then judge them and the exit status
         output = read_output(text, entry.bench)
@@ -390,9 +369,10 @@ def prove(path=LIST, jobs=None, out=OUT, timeout=TIMEOUT, log=say, config=CONFIG
             moves.extend(found)
             failures.extend(f"{label}: {reason}" for reason in failed)
 
-    # Start in the list's order, each bench's ss run first, so the longest runs lead
+    # Start in the list's order, each bench's ss run first, so the longest runs lead; the pool's
+    # queue hands out the calls in that order, two cores each
     work = [(entry, corner) for entry in entries for corner in sorted(entry.corners, key=lambda name: name != "ss")]
-    with ThreadPoolExecutor(max_workers=len(work)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, jobs // count)) as pool:
         list(pool.map(run, work))
 
     # Every listed miss must still miss, or its row must go
