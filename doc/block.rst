@@ -162,28 +162,44 @@ include the ul12_buf_2 on ``cin`` or ``b[0]``.
    * - delay
      - tt 25 C
      - ss -40 C
+     - tt, former
+     - ss, former
    * - ``cin`` rise to ``cout`` rise
+     - 12.60 us
+     - 4.824 ms
      - 12.60 us
      - 4.81 ms
    * - ``cin`` rise to ``sum[3]`` fall
+     - 14.49 us
+     - 5.285 ms
      - 14.48 us
      - 5.27 ms
    * - ``cin`` fall to ``cout`` fall
+     - 1.745 us
+     - 177.5 us
      - 1.741 us
      - 178 us
    * - ``cin`` fall to ``sum[3]`` rise
+     - 8.435 us
+     - 4.025 ms
      - 8.42 us
      - 4.00 ms
    * - ``b[0]`` rise to ``cout`` rise
      - 13.99 us
+     - 5.120 ms
+     - 13.99 us
      - 5.10 ms
 
-These come from ``signoff run signoff/ul12.toml`` on commit 44d2e9e
-(``build/signoff/ul12/spec``). The largest step is 1/2000 of a phase (100 ns
-at tt, 30 us at ss). The ss run's deck with its largest step cut to 3 us,
-run by hand in ngspice, moved no delay by more than 0.6 %. The falling carry is about 7 times (tt) and
-27 times (ss) faster than the rising one, because the pass devices are nfets
-and a rising carry is restored only by the keepers.
+The decks integrate with the bench settings of ``doc/benches.rst``, with
+breakpoints after the three phases whose inputs change and a largest step of
+1/2000 of a phase elsewhere (100 ns at tt, 30 us at ss). The first two
+columns come from the full-step runs of ``make bench-proof`` on commit
+83061a8, where no delay moved by more than 0.041 % at half the step. The
+former columns are from ``signoff run signoff/ul12.toml`` on commit 44d2e9e,
+when the decks integrated trapezoidally at the same largest step with no
+breakpoints. The falling carry is about 7 times (tt) and 27 times (ss)
+faster than the rising one, because the pass devices are nfets and a rising
+carry is restored only by the keepers.
 
 ``tests/test_block_extraction.py`` runs the tt deck on Magic's flat
 extraction of the same GDS as a second netlist. Its delays are 4 to 8 %

@@ -168,18 +168,45 @@ extracted cell as four benches of ``signoff/ul12.toml``
 generates and a post script that prints each arc's ratio and the energy
 ratio. The rows ``muxfa_arcs_against_kit`` (largest arc ratio at most 1) and
 ``muxfa_energy_against_kit`` (energy ratio at most 1) hold the objective at
-tt, and both stand in ``signoff/pending`` with their measured figures (3.31
-and 4.69 in the sign-off run of commit 55b2e71). The ss rows are stretch rows,
-printed and gating nothing, because the objective names tt alone (0.68 and
-4.43 in the same run). That ``signoff run`` took 561 s on 8 cores, against
-525 s at commit 5be101d before the four benches (clean-clone CI runs). The chains and the leakage run
-only in ``make compare``, because the ss chains alone take over 400 s a run.
+tt, and both stand in ``signoff/pending`` with their measured figures. The
+ss rows are stretch rows, printed and gating nothing, because the objective
+names tt alone. The chains and the leakage run only in ``make compare``,
+because an ss chain deck runs three 2 s phases.
 
-The sign-off puts both cells into one deck, and ``make compare`` runs each in
-a deck of its own, so their time steps differ. ``signoff sim
-compare_add_tt`` gave 6.93 fJ and 1.478 fJ where ``make compare`` gave 6.86
-and 1.478 fJ, and ``signoff sim compare_arcs_tt`` gave every delay within
-0.1 % of this page's.
+The four decks integrate with the bench settings of ``doc/benches.rst``, with
+breakpoints after every input edge. The figures below come from the
+full-step runs of ``make bench-proof`` on commit 83061a8, where each moved
+by 0.06 % or less at half the step, and the former ones from ``signoff run``
+on commit c31db3c, when the decks integrated trapezoidally with ngspice's
+default abstol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - now
+     - former
+   * - worst arc ratio, tt (B rise to COUT)
+     - 3.333 (14.81 us)
+     - 3.311 (14.8 us)
+   * - energy per addition, tt
+     - 7.779 against 1.477 fJ, 5.268
+     - 6.93 against 1.48 fJ, 4.687
+   * - worst arc ratio, ss (B rise to COUT)
+     - 0.689 (6.420 ms)
+     - 0.683
+   * - energy per addition, ss
+     - 6.902 against 1.539 fJ, 4.486
+     - 4.432
+   * - A rise to SUM, the slowest arc, tt and ss
+     - 21.42 us and 10.16 ms
+     -
+
+The energy of ul12_muxfa_1 per addition at tt rose by 12 %, to near the
+7.90 fJ of the review's bench, while the kit's did not move. The tables of
+the Results section and ``benches/compare/results.txt`` come from ``make
+compare`` on commit 8cc0811 with the former settings and have not been run
+again, so their energies are the former ones.
 
 Checks of the bench
 -------------------

@@ -562,7 +562,8 @@ what the last column names.
      - The chain decks find the window at loose settings and then run it at
        the deck's own settings with breakpoints after both launch edges, so
        the step near an edge no longer grows with the window. The rising
-       carry now reads CHAIN_RISE_NOW.
+       carry now reads 22.52 ms behind ul12_nand2_1 with A low and moves
+       0.005 % at half the step (make bench-proof on 83061a8).
      - ``make bench-proof`` (chain_a0 and chain_a1 at tt and ss) and
        ``tests/test_chain.py`` (the committed decks equal their generator).
    * - B2

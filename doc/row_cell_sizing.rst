@@ -182,6 +182,16 @@ layout, former        tt      108.7 ns  107.9 ns  0.8 %     43.9 ns   21.3 ns   
 layout, former        ss      11.23 us  11.79 us  5.0 %     5.11 us   2.06 us   148 %
 ====================  ======  ========  ========  ========  ========  ========  ========
 
+These figures were taken with the former deck settings (trapezoidal
+integration and ngspice's default abstol). With the bench settings of
+``doc/benches.rst``, the full-step runs of ``make bench-proof`` on commit
+83061a8 give the layout rows as 111.24 and 110.38 ns (0.77 %) and 27.73 and
+25.05 ns (10.7 %) at tt, and 11.79 and 13.15 us (11.5 %) and 2.92 and
+2.62 us (11.3 %) at ss. The delay mismatch at tt moves 3.4 % of itself at
+half the step, because it is the difference of two delays 0.8 % apart, and
+stands in ``signoff/pending`` as a listed miss of the proof. Each delay and
+transition moves by 0.026 % or less.
+
 The schematic understates the transition mismatch by 3 points at tt and 2 at
 ss here, and by 8 to 17 points in the wider sizings that were drawn, so every
 candidate was judged after extraction. Wider output pfets (2 x 1.2 um to
