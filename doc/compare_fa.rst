@@ -133,11 +133,16 @@ arrival at stage 16 moves with the launch cell from 13.1 us (inverter) to
 18 us (buf_2) and 25 us (nand2). The kit's static carry grows linearly, about
 6.2 us a stage falling at tt.
 
-At ss, the rising carry of ul12_muxfa_1 does not ripple from stage to stage.
-Stages cross 50 % out of order (behind ul12_nand2_1 with A = 0, stage 8
-crosses at 6.86 ms and stage 4 at 7.21 ms), and the arrival at stage 16
-varies from 6.9 to 18 ms with the launch cell and the A and B assignment. Read the ss rising rows as the time
-by which the whole chain has settled, not as a ripple.
+The ss chain rows of the tables were taken with the former deck settings
+and do not hold. With them the rising carry of ul12_muxfa_1 seemed not to
+ripple (behind ul12_nand2_1 with A = 0, stage 8 crossed 50 % at 6.86 ms and
+stage 4 at 7.21 ms), and its arrival at stage 16 ranged from 6.9 to 18 ms. The
+same deck at the bench settings of ``doc/benches.rst`` ripples in order
+(5.46 ms at stage 1, 15.5 ms at stage 8 and 22.2 ms at stage 16 behind
+ul12_nand2_1), and all three launches reach stage 16 at 22.1 to 22.2 ms
+(``benches/compare/reconcile.py run cmp_three`` on commit a452550). ``make
+compare`` has not been run again with these settings, so the tables still
+hold the former ss chain figures, and the STA ratios at ss below rest on them.
 
 Effects that no per-stage table shows
 -------------------------------------
@@ -225,18 +230,22 @@ table and 0.14 us for the falling one. ul12_inv_1 charging 1 pF draws
 ``leakage_power`` for that state. ``tests/test_compare.py`` covers the
 measurements and the deck writer without a simulator.
 
-The chains were compared once with the sign-off bench ``chain_a0`` (A = 0,
-SUM open) in the sign-off run of commit 55b2e71, which times stage 16 to
-within 10 % of its rail. Read to the same
-level, the chain of this page (every SUM into ul12_inv_1) gives, at tt,
-26.0 us against 24.7 us for a falling carry behind ul12_nand2_1 and 18.8
-against 17.9 us behind ul12_buf_2, and 62.3 against 62.0 us and 61.9 against
-61.6 us rising. At ss the falling carry agrees within 4 % (972 against 972 us
-and 1275 against 1326 us) and the rising one behind ul12_buf_2 within 7 %
-(18.1 against 19.4 ms), but behind ul12_nand2_1 the rising carry reaches
-stage 16 in 6.9 ms here and 19.4 ms in ``chain_a0``. The ss rising carry of
-ul12_muxfa_1 is therefore not reproducible between two decks to better than a
-factor of 2.8, and its ss rising arrivals are given for orientation only.
+The chains were compared with the sign-off bench ``chain_a0`` (A = 0, SUM
+open) on commit a452550, both decks at the bench settings and read from the
+same stage 16 waveform (``benches/compare/reconcile.py``, which writes
+variants of both decks from their writers into ``build/reconcile`` and runs
+each alone). Behind ul12_nand2_1 at ss, the rising carry of this page's chain
+crosses 50 % at 22.20 ms and 90 % at 22.51 ms, against 22.21 and 22.52 ms in
+``chain_a0``. The falling carry reaches 10 % at 961 us against 954 us, and the
+inverter on every SUM accounts for that difference (953 us with SUM open,
+961 us with an inverter on every SUM of ``chain_a0``). Neither the SUM load,
+nor whether CIN starts high or low, nor a 1 ns launch edge, nor a 65.5 ms
+phase moves the rising carry by more than 0.05 %. The former 6.9 against
+19.4 ms came from the former integration (trapezoidal, trtol 7, abstol
+1e-12, no breakpoints), which still gives exactly those figures from the same
+decks. Of that error, trtol 7 alone costs 6.9 % and abstol 1e-12 alone 4.4 %
+from the present settings, and the error grew with what shared the time
+steps: the nand2 chain alone read 17.0 ms and beside two other chains 6.9 ms.
 
 Limitations
 -----------

@@ -563,9 +563,15 @@ what the last column names.
        the deck's own settings with breakpoints after both launch edges, so
        the step near an edge no longer grows with the window. The rising
        carry now reads 22.52 ms behind ul12_nand2_1 with A low and moves
-       0.005 % at half the step (make bench-proof on 83061a8).
-     - ``make bench-proof`` (chain_a0 and chain_a1 at tt and ss) and
-       ``tests/test_chain.py`` (the committed decks equal their generator).
+       0.005 % at half the step (make bench-proof on 83061a8). The
+       comparison bench's chain, whose rising carry read 6.9 ms against
+       19.4 ms, now agrees with chain_a0 within 0.05 % when both are read at
+       the same level, and the former gap is reproduced by the former
+       settings alone.
+     - ``make bench-proof`` (chain_a0 and chain_a1 at tt and ss),
+       ``tests/test_chain.py`` (the committed decks equal their generator)
+       and ``benches/compare/reconcile.py`` with
+       ``tests/test_reconcile.py`` (``doc/compare_fa.rst``).
    * - B2
      - The six 'tool:' rows of the arcs check named the step as the cause.
        The check writes its own option line after the project's, with an
