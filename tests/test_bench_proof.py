@@ -344,13 +344,20 @@ def test_runner_fails_on_a_non_zero_exit(fake, tmp_path):
     assert any("FAILED" in line for line in lines)
 
 
-def test_runner_fails_on_a_missed_figure(fake, tmp_path, capsys):
+def missed_run(fake, tmp_path, capsys, pending=""):
+    """The proof's exit status and output where restore_carry moves 1.8 % at tt."""
     (fake / "restore.txt").write_text(with_value(sample("restore"), "tt", "1.0", "restore_carry", "180"))
     arguments = ["--list", str(write_list(tmp_path, RESTORE_LIST)), "--jobs", "2", "--out", str(tmp_path / "out"),
-                 "--pending", str(no_pending(tmp_path))]
-    assert bench_proof.main(arguments) == 1
+                 "--pending", str(no_pending(tmp_path, pending))]
+    code = bench_proof.main(arguments)
     captured = capsys.readouterr()
     print(captured.out + captured.err)
+    return code, captured
+
+
+def test_runner_fails_on_a_missed_figure(fake, tmp_path, capsys):
+    code, captured = missed_run(fake, tmp_path, capsys)
+    assert code == 1
     assert "restore tt restore_carry: 180 / 176.8 (1.810 %)  MISS" in captured.out
     assert "FAILED: 1 of 6 figures" in captured.err
 
@@ -456,12 +463,8 @@ LISTED = "proof:restore:tt:restore_carry  moves 1.8 % at half the step in this c
 
 
 def test_listed_miss_does_not_fail(fake, tmp_path, capsys):
-    (fake / "restore.txt").write_text(with_value(sample("restore"), "tt", "1.0", "restore_carry", "180"))
-    arguments = ["--list", str(write_list(tmp_path, RESTORE_LIST)), "--jobs", "2", "--out", str(tmp_path / "out"),
-                 "--pending", str(no_pending(tmp_path, "plan:other  not built\n" + LISTED))]
-    assert bench_proof.main(arguments) == 0
-    captured = capsys.readouterr()
-    print(captured.out + captured.err)
+    code, captured = missed_run(fake, tmp_path, capsys, "plan:other  not built\n" + LISTED)
+    assert code == 0
     assert "restore tt restore_carry: 180 / 176.8 (1.810 %)  LISTED MISS" in captured.out
     assert "listed miss proof:restore:tt:restore_carry: 1.810 %" in captured.out
 
