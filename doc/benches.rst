@@ -67,15 +67,17 @@ The ring's window is doubled until X5 has risen five times, so it ends within
 about ten periods, and a 20000th of it is at most an 80th of one stage's
 delay. The restore bench is a command, which reads the scale from
 ``SIGNOFF_STEP_SCALE`` and halves its sweep step with it. The gmin bench has
-no time step, and its option line only sets abstol.
+no time step, and only the abstol of its option line bears on an operating
+point. Its figures did not move with it.
 
 The chain decks still find their window by a search, because the chain
 settles about 300 times slower at ss -40 C than at tt. Each try runs at
 ngspice's default trtol and abstol with no breakpoints, and makes the phases
 four times longer until stage 16 of every chain settles. The same phases are
 then run again with the deck's own settings and the breakpoints, and that run
-gives the figures. If it has not settled, the search goes on. A search at the
-full settings took more than twice as long as one run of them at ss.
+gives the figures. If it has not settled, the search goes on. In a trial at
+ss on a shared machine, a search at the full settings had not ended after
+733 s, while one run of them at the final phases took at most 355 s.
 
 Proof
 -----
