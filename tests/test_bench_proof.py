@@ -467,6 +467,7 @@ def test_listed_miss_does_not_fail(fake, tmp_path, capsys):
     assert code == 0
     assert "restore tt restore_carry: 180 / 176.8 (1.810 %)  LISTED MISS" in captured.out
     assert "listed miss proof:restore:tt:restore_carry: 1.810 %" in captured.out
+    assert "5 of 6 figures of 1 benches move by 1 % or less at half the step; the others stand" in captured.out
 
 
 def test_listed_figure_that_holds_fails(fake, tmp_path):

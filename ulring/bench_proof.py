@@ -420,8 +420,9 @@ def main(argv=None):
               f"{limit * 100:g} % or change, and {len(failures)} failures: " + "; ".join(misses + failures),
               file=sys.stderr)
         return 1
-    print(f"bench proof: {len(moves)} figures of {len(entries)} benches move by {limit * 100:g} % or less "
-          f"at half the step")
+    listed = sum(item.missed and item.listed for item in moves)
+    print(f"bench proof: {len(moves) - listed} of {len(moves)} figures of {len(entries)} benches move by "
+          f"{limit * 100:g} % or less at half the step; the others stand in signoff/pending")
     return 0
 
 
