@@ -18,7 +18,10 @@ steps over, trtol 0.15 makes ngspice's own step control tight enough that the
 figure no longer depends on the largest step, and abstol 1e-16 A lets Newton
 resolve the femtoampere currents that charge a pass node at ss -40 C. The
 same line serves both corners, because the sign-off gives a deck no corner
-name.
+name. In a trial on ``chain_a0`` at ss, run alone at its 65.536 ms phase,
+gear and abstol 1e-16 with ngspice's default trtol read the rising carry
+behind ul12_nand2_1 as 21.54 ms at the former step and 22.08 ms at half of
+it, while with trtol 0.15 they read 22.498 and 22.500 ms.
 
 Time step
 ---------
@@ -118,7 +121,75 @@ The list holds every bench that a [[spec]] row judges except
      - own corner
      - energy per addition of both cells and their ratio
 
-PROOF_RESULTS
+The table gives the largest move of each bench and corner in ``make
+bench-proof`` of the clean-clone CI run on commit 5945fb9
+(``build/bench_proof/moves.csv``). Every listed figure moved by 0.24 % or less
+except one. The delay mismatch of ul12_buf_2 in its ring at tt moved 3.4 % of
+itself (0.775 against 0.749 %), because it is the difference of two delays
+0.8 % apart, of which the rise moved 0.026 % and the fall 0.0001 %. It stands
+in ``signoff/pending`` as ``proof:buf2_ring:tt:td_mismatch_pct``, and the
+proof reports such listed misses without failing, and fails where a listed
+figure no longer misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - largest move
+     - figure, full step / half step
+   * - ``compare_arcs_tt``
+     - tt
+     - 0.011 %
+     - worst ratio, 3.3331 / 3.3335
+   * - ``compare_arcs_ss``
+     - ss
+     - 0.057 %
+     - B rise to COUT, 6420.4 / 6424.1 us
+   * - ``chain_a0``
+     - tt
+     - 0.007 %
+     - nand fall, 25.217 / 25.219 us
+   * - ``chain_a0``
+     - ss
+     - 0.011 %
+     - buf fall, 1419.0 / 1419.1 us
+   * - ``chain_a1``
+     - tt
+     - 0.002 %
+     - buf rise, 61.006 / 61.007 us
+   * - ``chain_a1``
+     - ss
+     - 0.012 %
+     - buf rise, 22390 / 22393 us
+   * - ``buf2_ring``
+     - tt
+     - 0.12 % (3.4 %, listed)
+     - transition mismatch, 10.687 / 10.674 %
+   * - ``buf2_ring``
+     - ss
+     - 0.23 %
+     - transition mismatch, 11.300 / 11.327 %
+   * - ``compare_add_tt``
+     - tt
+     - 0.010 %
+     - ul12_muxfa_1 energy, 7.7794 / 7.7802 fJ
+   * - ``compare_add_ss``
+     - ss
+     - 0.042 %
+     - energy ratio, 4.4856 / 4.4875
+   * - ``block_add4_tt``
+     - tt
+     - 0 %
+     - every delay, to four digits
+   * - ``block_add4_ss``
+     - ss
+     - 0.041 %
+     - ``cin`` rise to ``cout``, 4824 / 4826 us
+   * - ``restore``
+     - tt, ss
+     - 0 %
+     - every margin, to four digits
 
 Before these settings
 ---------------------
@@ -152,4 +223,75 @@ bench before and after the change are in the page of that bench.
      - ``doc/compare_fa.rst``
      - ``doc/compare_fa.rst``
 
-COST_RESULTS
+Cost
+----
+
+The settings cost time, most of it at tt, where the former runs were
+short. The table gives each run's wall time in the clean-clone CI run on
+commit 5945fb9 (``make bench-proof``, eight cores, two runs a call), beside
+the same bench in ``signoff run --only spec`` on commit c31db3c, which ran
+on the same machine with the former settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - former
+     - full step
+     - half step
+   * - ``chain_a0``
+     - tt
+     - 42 s
+     - 387 s
+     - 411 s
+   * - ``chain_a0``
+     - ss
+     - 205 s
+     - 610 s
+     - 665 s
+   * - ``chain_a1``
+     - tt
+     - 45 s
+     - 272 s
+     - 285 s
+   * - ``chain_a1``
+     - ss
+     - 287 s
+     - 569 s
+     - 508 s
+   * - ``compare_arcs_tt``
+     - tt
+     - 113 s
+     - 693 s
+     - 811 s
+   * - ``compare_arcs_ss``
+     - ss
+     - 207 s
+     - 674 s
+     - 805 s
+   * - ``buf2_ring``
+     - tt, ss
+     - 7 s, 40 s
+     - 11 s, 38 s
+     - 13 s, 76 s
+   * - ``compare_add_tt``, ``compare_add_ss``
+     - tt, ss
+     - 11 s, 13 s
+     - 53 s, 75 s
+     - 87 s, 105 s
+   * - ``block_add4_tt``, ``block_add4_ss``
+     - tt, ss
+     - 11 s, 9 s
+     - 31 s, 29 s
+     - 43 s, 41 s
+
+In the same CI run ``make bench-proof`` took 1032 s, pytest 237 s and
+``signoff run`` 759 s (its spec group 662 s), and ``make test`` took 2500 s
+against 1040 to 1307 s for the last runs with the former settings. The
+proof's stage is bounded by its longest calls, the two ``compare_arcs``
+decks and the ss chains. At tt an abstol of 1e-16 A about doubles the chain's
+time (about 330 s against 161 s for one run of ``chain_a0``, in a trial on a
+shared machine) for a move of at most 0.32 % in its figures, but the
+extracted runs complete with it, so it stays at both corners. A machine with two cores does not fit these stages within 60 minutes;
+the summed ngspice time of the proof alone is about 7,700 s.
