@@ -71,7 +71,8 @@ carry chains, 64 random additions and the leakage of each input state. The kit's
 cell runs as `signoff extract` extracts it from the kit's layout, which is the
 reference, and as the kit's own netlist. `make kit` puts both into
 `build/compare`. The run writes `benches/compare/results.txt` and the tables of
-`doc/compare_fa.rst`, and it took 567 s on 8 cores for ul12_muxfa_1. The
+`doc/compare_fa.rst`, and it took 567 s on 8 cores for ul12_muxfa_1 with the
+former deck settings; it has not been run with those of `doc/benches.rst`. The
 sign-off runs the arcs and the additions at tt and ss as the benches
 `compare_arcs_tt`, `compare_add_tt`, `compare_arcs_ss` and `compare_add_ss`.
 After you edit the deck writer, run `benches/compare/compare.py write` to write
