@@ -4,13 +4,13 @@ import subprocess
 
 import pytest
 
-from ulring.stimulus import BENCH_OPTIONS, step_grid
+from ulring.stimulus import BENCH_OPTIONS, grid_source, step_grid
 
 
 def grid_deck(edges, first, share, scale, stop):
     """A deck that loads a grid onto a source and prints the grid's times."""
     lines = ["grid", f".param step_scale={scale}", ".csparam step_scale={step_scale}",
-             "Vgrid grid 0 pwl(0 0 1 0)", "Rgrid grid 0 1meg", ".control", "set numdgt=15", f"let tstop = {stop}"]
+             *grid_source(), ".control", "set numdgt=15", f"let tstop = {stop}"]
     lines += step_grid("vgrid", edges, first, share)
     lines += ["let count = length(grid)/2", "print count", "let times = vector(count)", "let index = 0",
               "while index < count", "let times[index] = grid[2*index]", "let index = index + 1", "end",

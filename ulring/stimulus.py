@@ -19,6 +19,12 @@ def level_source(name, levels, phase, ramp):
 BENCH_OPTIONS = "method=gear reltol=1e-3 trtol=0.15 abstol=1e-16"
 
 
+def grid_source(source="vgrid"):
+    """The PWL source, always 0 V, whose breakpoints step_grid() loads, with a load to ground."""
+    node = source[1:]
+    return [f"V{node} {node} 0 pwl(0 0 1 0)", f"R{node} {node} 0 1meg"]
+
+
 def step_grid(source, edges, first, share):
     """Control lines that load the PWL source SOURCE with breakpoints after each input edge: the
     nearest FIRST after it and each at most SHARE * step_scale further from the edge than the one

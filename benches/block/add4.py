@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 # Find the project's package from the bare python3 that signoff runs the post script with
 sys.path.insert(0, str(ROOT))
-from ulring.stimulus import BENCH_OPTIONS, level_source, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, grid_source, level_source, step_grid  # noqa: E402
 
 NETLIST = ROOT / "build" / "block" / "ul12_demo_routed.spice"
 DESIGN = "ul12_demo"
@@ -86,7 +86,7 @@ def deck(corner):
 
     # Load every output
     lines += ["", "* loads"] + [f"C{name} {name} 0 {LOAD:g}" for name in OUTPUTS]
-    lines += ["", "* breakpoints after each input edge", "Vgrid grid 0 pwl(0 0 1 0)", "Rgrid grid 0 1meg"]
+    lines += ["", "* breakpoints after each input edge", *grid_source()]
 
     # Bound the step near every edge, then by a share of the phase
     stop = len(PHASES) * period

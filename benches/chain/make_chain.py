@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from ulring.stimulus import BENCH_OPTIONS, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, grid_source, step_grid  # noqa: E402
 
 STAGES = 16
 # launch cell on its input's net
@@ -46,8 +46,7 @@ def deck(a, b):
         "Vlaunch_n launch_n 0 pulse(0 {vdd} {phase} 1n 1n {phase} 1)",
         "",
         "* breakpoints after each launch edge",
-        "Vgrid grid 0 pwl(0 0 1 0)",
-        "Rgrid grid 0 1meg",
+        *grid_source(),
     ]
     for chain, launch in LAUNCHES.items():
         lines += ["", f"* {chain} launch, COUT to CIN", launch]

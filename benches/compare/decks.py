@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 # Find the project's package from the bare python3 that signoff runs the post script with
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from ulring.stimulus import BENCH_OPTIONS, level_source, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, grid_source, level_source, step_grid  # noqa: E402
 KIT = "sky130_fd_sc_hd"
 REFERENCE = f"{KIT}__fa_1"
 
@@ -223,7 +223,7 @@ def arc_cases(tag, pins=INPUTS):
 
 def control(save, waves, stop, step, edges, ramp):
     """A transient to STOP whose step is bounded near each input edge and by STEP elsewhere."""
-    return ["* breakpoints after each input edge", "Vgrid grid 0 pwl(0 0 1 0)", "Rgrid grid 0 1meg", "",
+    return ["* breakpoints after each input edge", *grid_source(), "",
             ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(save)}",
             f"let tstop = {stop:.6g}", f"let tmax = step_scale*{step:.6g}",
             *step_grid("vgrid", [f"{edge:.6g}" for edge in edges], 2 * ramp, GRID_SHARE),
