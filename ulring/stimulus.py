@@ -1,4 +1,13 @@
-# Stepped PWL sources
+# Stepped PWL sources and bench logs
+
+import os
+import re
+import sys
+from pathlib import Path
+
+
+class BenchError(ValueError):
+    pass
 
 
 def level_source(name, levels, phase, ramp):
@@ -66,3 +75,42 @@ def step_grid(source, edges, first, share):
         f"alter @{source}[pwl] = grid",
     ]
     return lines
+
+
+def measures(log, names):
+    """Values of the named .meas lines in an ngspice log; each must appear exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise BenchError(f"{name} is printed twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name}: {match.group(2)!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def post(judge, label):
+    """Post script of a bench: judge(log, vdd) gives (figures, misses) for run.log in signoff's run
+    folder. Each miss goes to stderr and each figure to stdout as name = value; 1 on any error."""
+    try:
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        figures, found = judge((folder / "run.log").read_text(), vdd)
+    except KeyError as error:
+        print(f"{label} error: {error.args[0]} is not set (run as the post script of signoff)", file=sys.stderr)
+        return 1
+    except (BenchError, OSError, ValueError) as error:
+        print(f"{label} error: {error}", file=sys.stderr)
+        return 1
+    for miss in found:
+        print(f"{label}: {miss}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Addition bench on the routed block
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 # Find the project's package from the bare python3 that signoff runs the post script with
 sys.path.insert(0, str(ROOT))
-from ulring.stimulus import BENCH_OPTIONS, grid_source, level_source, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, BenchError, grid_source, level_source, measures, post, step_grid  # noqa: E402
 
 NETLIST = ROOT / "build" / "block" / "ul12_demo_routed.spice"
 DESIGN = "ul12_demo"
@@ -45,10 +44,6 @@ DELAYS = [
     ("sum3_rise_cin", 2, "cin", "fall", "sum3", "rise"),
     ("cout_rise_b0", 3, "b0", "rise", "cout", "rise"),
 ]
-
-
-class BenchError(Exception):
-    pass
 
 
 def expected(phase):
@@ -113,26 +108,6 @@ def deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def measures(log, names):
-    """Values of the named .meas lines in an ngspice log; each must appear exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in found:
-            raise BenchError(f"{name} is printed twice")
-        try:
-            found[name] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{name}: {match.group(2)!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return found
-
-
 def misses(values, vdd):
     """Each output that is not within SETTLED of its rail at the end of a phase."""
     found = []
@@ -194,26 +169,7 @@ def main(argv):
             return 1
         print("add4: the extracted block's ports match the decks")
         return 0
-    try:
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"add4 error: {error.args[0]} is not set (run as the post script of signoff)", file=sys.stderr)
-        return 1
-    try:
-        log = (folder / "run.log").read_text()
-    except OSError as error:
-        print(f"add4 error: {error}", file=sys.stderr)
-        return 1
-    try:
-        figures, found = judge(log, vdd)
-    except BenchError as error:
-        print(f"add4 error: {error}", file=sys.stderr)
-        return 1
-    for miss in found:
-        print(f"add4: {miss}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post(judge, "add4")
 
 
 if __name__ == "__main__":
