@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 # Print how long a stage took
 timed = start=$$(date +%s); $(1) && echo "stage $@: $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup views extract kit char bench-char proof bench-proof lib block signoff test compare lef sizing gmin muxfa corners clean
+.PHONY: all setup views extract kit char bench-char proof bench-proof lib block synth-bench signoff test compare lef sizing gmin muxfa corners clean
 
 all: signoff
 
@@ -64,15 +64,19 @@ block: views
 	  && $(PY) -m ulring.block netlist \
 	  && $(PY) benches/block/add4.py --ports)
 
+# add_const through synth/ul12_synth.ys, as the SPICE netlist of the synth_add_const benches
+synth-bench: setup
+	@$(call timed,$(PY) benches/synth/add_const.py --netlist)
+
 # Sign-off benches at their time step and at half of it, from benches/proof.toml
-bench-proof: extract block kit
+bench-proof: extract block kit synth-bench
 	@$(call timed,$(PY) -m ulring.bench_proof --jobs $(JOBS))
 
-signoff: char block kit
+signoff: char block kit synth-bench
 	@$(call timed,signoff run $(CONFIG))
 
 # Tests read the views, extracted netlists, Liberty and the routed block, so they run after these
-test: proof block kit bench-proof
+test: proof block kit synth-bench bench-proof
 	@$(call timed,$(PY) -m pytest -v -s tests)
 	@$(call timed,signoff run $(CONFIG))
 
