@@ -59,6 +59,11 @@ A deck declares ``.param step_scale=1`` and scales two things by it.
    * - ``compare_add_tt``, ``compare_add_ss``
      - every vector that changes an input
      - 1/400 of a phase
+   * - ``synth_add_fast_tt``, ``synth_add_slow_tt``, ``synth_add_fast_ss``,
+       ``synth_add_slow_ss``
+     - the start of the supply ramp, the end of a slow one and every operand
+       change
+     - 1/200 of a phase
    * - ``restore``
      - DC sweep
      - 0.1 mV sweep step
@@ -120,6 +125,10 @@ The list holds every bench that a [[spec]] row judges except
    * - ``compare_add_tt``, ``compare_add_ss``
      - own corner
      - energy per addition of both cells and their ratio
+   * - ``synth_add_fast_tt``, ``synth_add_slow_tt``, ``synth_add_fast_ss``,
+       ``synth_add_slow_ss``
+     - own corner
+     - ``adds`` unchanged
 
 The table gives the largest move of each bench and corner in ``make
 bench-proof`` of the clean-clone CI run on commit 5945fb9

@@ -508,6 +508,12 @@ each is now held by what the last column names.
        short on either side), ``tests/test_mag.py``,
        ``tests/test_char.py::test_energy_takes_leakage_off_by_hand`` and
        ``tests/test_liberty_read.py``.
+   * - L7
+     - One ul12_conb_1 from ``synth/ul12_synth.ys`` fed eleven adder inputs
+       of ``add_const``, whose keepers held it near a third of VDD, giving
+       wrong sums at tt and ss.
+     - Every tied pin gets its own tie.
+     - ``synth_adds_tt``, ``synth_adds_ss``, fault ``shared_tie``.
 
 The energy case compares with ``abs=0``, because pytest.approx keeps an
 absolute tolerance of 1e-12 unless told otherwise, which no femtojoule or

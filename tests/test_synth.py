@@ -205,6 +205,26 @@ def test_arithmetic_equals_the_source(top, tmp_path):
         assert sum(carry in ties for carry in carries) == 1, "the first stage's CIN is not on ul12_conb_1 HI"
 
 
+# Outputs of the ul12 cells, which every other pin of theirs loads
+OUTPUT_PINS = {"Y", "X", "SUM", "COUT", "HI", "LO"}
+
+
+@pytest.mark.parametrize("top", ADDERS)
+def test_every_tied_pin_has_its_own_tie(top, tmp_path):
+    netlist = synthesise(tmp_path, CASES / "arith.v", top)
+    found = instances(netlist)
+    ties = {net for cell, pins in found if cell == "ul12_conb_1" for net in pins.values()}
+    loads = Counter(net for cell, pins in found for pin, net in pins.items() if pin not in OUTPUT_PINS and net in ties)
+
+    # Output ports that take a tie through an assign
+    for left, right in re.findall(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;", netlist, re.M):
+        if right.strip() in ties:
+            loads[right.strip()] += 1
+    print(f"  {top}: {len(ties)} tie outputs, loads {sorted(loads.values(), reverse=True)}")
+    shared = {net: count for net, count in loads.items() if count > 1}
+    assert not shared, f"{top}: tie outputs with more than one load {shared}"
+
+
 def test_fa_of_any_width(tmp_path):
     # A bare 3-bit $fa, as other passes leave them, becomes three ul12_muxfa_1
     need("yosys", "iverilog", "vvp")

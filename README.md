@@ -112,11 +112,19 @@ yosys -p "read_verilog DESIGN.v; hierarchy -top TOP; script synth/ul12_synth.ys"
 writes `build/synth/ul12_netlist.v`. Every bit with a variable operand becomes
 one adder, so an addition of a constant takes about twice the area that gates
 would (`add_const` of `tests/cases/arith.v` through `synth/ul12_synth.ys`
-gives 674 um2, and 366 um2 without its map line). The Liberty tables time one adder from
+gives 741 um2, and 366 um2 without its map line). The Liberty tables time one adder from
 an ideal ramp, and a run of adders with each COUT on the next CIN behaves as
 one RC line, so such runs are timed by the chain benches, which cover 16
 adders. `python3 -m ulring.chains NETLIST.v` lists every longer run and
 every carry loop, and exits 1 if it finds one.
+
+The script gives every constant input pin a ul12_conb_1 of its own, and you
+must keep that rule in any netlist that you edit or map by other means. A, B
+and CIN of ul12_muxfa_1 are the sources of pass devices, so the adder's
+keepers drive current back into whatever drives those pins, and the keepers
+of several adders pull a shared tie off its rail until the adders give wrong
+sums. The sign-off's `synth_add` benches hold the script to this on the
+extracted cells (see `doc/synthesis.rst`).
 
 ## Sign-off
 
