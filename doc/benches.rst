@@ -200,6 +200,9 @@ figure no longer misses.
      - 0 %
      - every margin, to four digits
 
+The four ``synth_add`` benches read ``adds`` = 1 at both steps in ``make
+bench-proof`` of the clean-clone CI run on commit 8efde5f.
+
 Before these settings
 ---------------------
 
@@ -304,3 +307,9 @@ time (about 330 s against 161 s for one run of ``chain_a0``, in a trial on a
 shared machine) for a move of at most 0.32 % in its figures, but the
 extracted runs complete with it, so it stays at both corners. A machine with two cores does not fit these stages within 60 minutes;
 the summed ngspice time of the proof alone is about 7,700 s.
+
+In the clean-clone CI run on commit 8efde5f the runs of the four
+``synth_add`` benches took 175 to 208 s at the full step and 194 to
+223 s at the half step, about 1,560 s of ngspice in the proof, and in
+``signoff run`` 159 to 220 s. In that run ``make bench-proof`` took 1295 s,
+the spec group 803 s and ``make test`` 2996 s.

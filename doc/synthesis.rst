@@ -1,8 +1,9 @@
 Synthesised adders on the extracted cells
 =========================================
 
-The ``synth_add`` benches simulate a design as ``synth/ul12_synth.ys`` maps it, so that the script's choices are
-held on the extracted cells and not only in Verilog. The design is
+The ``synth_add`` benches simulate a design as ``synth/ul12_synth.ys`` maps
+it, so that the script's choices are held on the extracted cells and not only
+in Verilog. The design is
 ``add_const`` of ``tests/cases/arith.v`` (``y = a + 77`` and ``z = a + 1``,
 eight bits each), whose constant operands reach the A inputs of its adders.
 
@@ -113,8 +114,8 @@ proof, which requires ``adds`` to stay the same at half the step.
 
 The planted fault ``shared_tie`` puts ``-singleton`` back on the script's
 ``hilomap`` line, and ``tests/test_synth.py::test_every_tied_pin_has_its_own_tie``
-catches it, because every ul12_conb_1 output of the arithmetic cases must
-have exactly one load. Each row fails on that script too, but a fault that
+catches it, because no ul12_conb_1 output of the arithmetic cases may have
+more than one load. Each row fails on that script too, but a fault that
 simulates a row would add a run of three to four minutes to the sign-off, so
 the netlist test stands in for them.
 
@@ -122,14 +123,17 @@ Results
 -------
 
 Every row reads ``adds`` = 1 in ``signoff sim`` runs of the four benches on
-this page's commit, and no output lies further than 0.03 mV from its rail at
+commit 8efde5f, and no output lies further than 0.03 mV from its rail at
 the end of any phase (``y[4]`` at tt after the return to 0x00). Each run took
-226 to 241 s with all eight of the machine's cores busy with such runs.
+226 to 241 s with all eight of the machine's cores busy with such runs. The
+clean-clone CI run on the same commit read ``adds`` = 1 for every row in
+``signoff run`` and at both steps of ``make bench-proof``
+(``doc/benches.rst`` gives its run times).
 
 Limits
 ------
 
-The bench covers one design, two supply ramps and two corners. It does not
-start any adder with its keepers in their wrong states, and it does not
-cover a tie or a weak gate that drives more than one pass-device input by
-other means than the script, such as a hand-written netlist.
+The benches cover one design, two supply ramps and two corners. They do not
+start an adder with its keepers in their wrong states. Each bit of ``a``
+comes from a ul12_buf_2 and feeds two adders, so a weaker gate or more
+adders on one operand net are not covered.
