@@ -155,6 +155,13 @@ def test_post_script_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert "add_const: phase 3 (a = 0xaa): y4 = 0.2 V, expected 1" in printed.err
 
 
+def test_post_script_fails_on_a_garbled_supply(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log(settled()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "half")
+    assert add_const.main(["add_const.py"]) == 1
+    assert "could not convert string to float" in capsys.readouterr().err
+
 def test_unknown_argument_fails(capsys):
     assert add_const.main(["add_const.py", "--writ"]) == 1
     assert "unknown arguments --writ" in capsys.readouterr().err
@@ -285,3 +292,4 @@ def test_spice_refuses_a_missing_module():
     with pytest.raises(add_const.BenchError) as caught:
         add_const.spice(json.loads('{"modules": {}}'))
     assert str(caught.value) == "no module add_const in the netlist"
+

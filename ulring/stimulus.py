@@ -100,12 +100,13 @@ def measures(log, names):
 def post(judge, label):
     """Post script of a bench: judge(log, vdd) gives (figures, misses) for run.log in signoff's run
     folder. Each miss goes to stderr and each figure to stdout as name = value; 1 on any error."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if name not in os.environ]
+    if missing:
+        print(f"{label} error: {missing[0]} is not set (run as the post script of signoff)", file=sys.stderr)
+        return 1
     try:
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
         figures, found = judge((folder / "run.log").read_text(), vdd)
-    except KeyError as error:
-        print(f"{label} error: {error.args[0]} is not set (run as the post script of signoff)", file=sys.stderr)
-        return 1
     except (BenchError, OSError, ValueError) as error:
         print(f"{label} error: {error}", file=sys.stderr)
         return 1
