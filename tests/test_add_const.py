@@ -162,6 +162,7 @@ def test_post_script_fails_on_a_garbled_supply(monkeypatch, tmp_path, capsys):
     assert add_const.main(["add_const.py"]) == 1
     assert "could not convert string to float" in capsys.readouterr().err
 
+
 def test_unknown_argument_fails(capsys):
     assert add_const.main(["add_const.py", "--writ"]) == 1
     assert "unknown arguments --writ" in capsys.readouterr().err
