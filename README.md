@@ -99,6 +99,11 @@ pytest and the sign-off.
 
 ## Using the library
 
+ul12 is characterised and verified at 0.5 V in the tt 25 C and ss -40 C corners
+only. ul12_muxfa_1 fails at the fs corner at every temperature, and carry
+chains fail at 100 C, ul12_demo's 4-bit adder among them (see "Process
+corners" in doc/muxfa_sizing.rst).
+
 `verilog/ul12.v` holds the functional models with their `specify` delays.
 Define `USE_POWER_PINS` for netlists that carry VPWR, VGND, VPB and VNB.
 
