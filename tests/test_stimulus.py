@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from ulring.stimulus import BENCH_OPTIONS, grid_source, step_grid
+from ulring.stimulus import BENCH_OPTIONS, grid_source, rail_misses, step_grid
 
 
 def grid_deck(edges, first, share, scale, stop):
@@ -71,3 +71,21 @@ def test_bench_options_integrate_with_gear():
     words = dict(word.split("=") for word in BENCH_OPTIONS.split())
     assert words["method"] == "gear"
     assert float(words["abstol"]) == 1e-16
+
+
+@pytest.mark.parametrize("high, low, count", [(0.45, 0.05, 0), (0.4499, 0.05, 1), (0.45, 0.0501, 1),
+                                              (0.4499, 0.0501, 2)],
+                         ids=["at both limits", "high just past", "low just past", "both past"])
+def test_rail_misses_at_and_past_the_share(high, low, count):
+    phases = [("phase 0", {"y": 1}), ("phase 1", {"y": 0})]
+    found = rail_misses(phases, {"level_0_y": high, "level_1_y": low}, 0.5, 0.10)
+    print(f"stimulus: y = {high} V then {low} V against a 10 % band: {found}")
+    assert len(found) == count
+    assert ("phase 0: y = 0.4499 V, expected 1" in found) == (high < 0.45)
+    assert ("phase 1: y = 0.0501 V, expected 0" in found) == (low > 0.05)
+
+
+def test_rail_misses_needs_every_level():
+    with pytest.raises(KeyError):
+        rail_misses([("phase 0", {"y": 1, "z": 0})], {"level_0_y": 0.5}, 0.5, 0.10)
+    print("stimulus: a missing level is refused")

@@ -97,6 +97,18 @@ def measures(log, names):
     return found
 
 
+def rail_misses(phases, values, vdd, share):
+    """Each output that is not within share * vdd of its rail at the end of a phase. phases holds
+    (label, {output: 0 or 1}) in order; values holds level_INDEX_OUTPUT for each."""
+    found = []
+    for index, (label, levels) in enumerate(phases):
+        for name, level in levels.items():
+            value = values[f"level_{index}_{name}"]
+            if abs(value - level * vdd) > share * vdd:
+                found.append(f"{label}: {name} = {value:.4g} V, expected {level}")
+    return found
+
+
 def post(judge, label):
     """Post script of a bench: judge(log, vdd) gives (figures, misses) for run.log in signoff's run
     folder. Each miss goes to stderr and each figure to stdout as name = value; 1 on any error."""

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 # Find the project's package from the bare python3 that signoff runs the post script with
 sys.path.insert(0, str(ROOT))
-from ulring.stimulus import BENCH_OPTIONS, BenchError, grid_source, level_source, measures, post, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, BenchError, grid_source, level_source, measures, post, rail_misses, step_grid  # noqa: E402
 
 NETLIST = ROOT / "build" / "block" / "ul12_demo_routed.spice"
 DESIGN = "ul12_demo"
@@ -110,13 +110,8 @@ def deck(corner):
 
 def misses(values, vdd):
     """Each output that is not within SETTLED of its rail at the end of a phase."""
-    found = []
-    for index, phase in enumerate(PHASES):
-        for name, level in expected(phase).items():
-            value = values[f"level_{index}_{name}"]
-            if abs(value - level * vdd) > SETTLED * vdd:
-                found.append(f"phase {index}: {name} = {value:.4g} V, expected {level}")
-    return found
+    return rail_misses([(f"phase {index}", expected(phase)) for index, phase in enumerate(PHASES)],
+                       values, vdd, SETTLED)
 
 
 def judge(log, vdd):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 # Find the project's package from the bare python3 that signoff runs the post script with
 sys.path.insert(0, str(ROOT))
 from ulring import char  # noqa: E402
-from ulring.stimulus import BENCH_OPTIONS, BenchError, grid_source, level_source, measures, post, step_grid  # noqa: E402
+from ulring.stimulus import BENCH_OPTIONS, BenchError, grid_source, level_source, measures, post, rail_misses, step_grid  # noqa: E402
 
 SOURCE = "tests/cases/arith.v"
 SCRIPT = "synth/ul12_synth.ys"
@@ -204,13 +204,8 @@ def write():
 
 def misses(values, vdd):
     """Each output that is not within SETTLED of its rail at the end of a phase."""
-    found = []
-    for index, operand in enumerate(OPERANDS):
-        for port, level in expected(operand).items():
-            value = values[f"level_{index}_{port}"]
-            if abs(value - level * vdd) > SETTLED * vdd:
-                found.append(f"phase {index} (a = {operand:#04x}): {port} = {value:.4g} V, expected {level}")
-    return found
+    return rail_misses([(f"phase {index} (a = {operand:#04x})", expected(operand))
+                        for index, operand in enumerate(OPERANDS)], values, vdd, SETTLED)
 
 
 def judge(log, vdd):
