@@ -205,8 +205,10 @@ def test_arithmetic_equals_the_source(top, tmp_path):
         assert sum(carry in ties for carry in carries) == 1, "the first stage's CIN is not on ul12_conb_1 HI"
 
 
-# Outputs of the ul12 cells, which every other pin of theirs loads
-OUTPUT_PINS = {"Y", "X", "SUM", "COUT", "HI", "LO"}
+def outputs():
+    """(cell, pin) of every output in the Liberty file; every other pin is a load."""
+    return {(cell.arguments[0], pin.arguments[0]) for cell in liberty.read(LIBERTY).find("cell")
+            for pin in cell.find("pin") if pin.attributes.get("direction") == "output"}
 
 
 @pytest.mark.parametrize("top", ADDERS)
@@ -214,7 +216,8 @@ def test_every_tied_pin_has_its_own_tie(top, tmp_path):
     netlist = synthesise(tmp_path, CASES / "arith.v", top)
     found = instances(netlist)
     ties = {net for cell, pins in found if cell == "ul12_conb_1" for net in pins.values()}
-    loads = Counter(net for cell, pins in found for pin, net in pins.items() if pin not in OUTPUT_PINS and net in ties)
+    driven = outputs()
+    loads = Counter(net for cell, pins in found for pin, net in pins.items() if (cell, pin) not in driven and net in ties)
 
     # Output ports that take a tie through an assign
     for left, right in re.findall(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;", netlist, re.M):
