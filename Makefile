@@ -64,7 +64,7 @@ block: views
 	  && $(PY) -m ulring.block netlist \
 	  && $(PY) benches/block/add4.py --ports)
 
-# add_const through synth/ul12_synth.ys, as the SPICE netlist of the synth_add_const benches
+# add_const through synth/ul12_synth.ys, as the SPICE netlist of the synth_add benches
 synth-bench: setup
 	@$(call timed,$(PY) benches/synth/add_const.py --netlist)
 

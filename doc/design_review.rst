@@ -513,7 +513,8 @@ each is now held by what the last column names.
        of ``add_const``, whose keepers held it near a third of VDD, giving
        wrong sums at tt and ss.
      - Every tied pin gets its own tie.
-     - ``synth_adds_tt``, ``synth_adds_ss``, fault ``shared_tie``.
+     - ``synth_adds_fast_tt``, ``synth_adds_slow_tt``, ``synth_adds_fast_ss``,
+       ``synth_adds_slow_ss``, fault ``shared_tie``.
 
 The energy case compares with ``abs=0``, because pytest.approx keeps an
 absolute tolerance of 1e-12 unless told otherwise, which no femtojoule or

@@ -18,7 +18,7 @@ make test
 
 This sets up `.venv` with `python3` (set `PYTHON` to use another
 interpreter), builds every view, extracts the cells, characterises them,
-synthesises the netlist of the `synth_add_const` benches, routes the block,
+synthesises the netlist of the `synth_add` benches, routes the block,
 proves the sign-off benches at half their step, runs pytest and runs
 `signoff run signoff/ul12.toml`. `PDK_ROOT` defaults to `/opt/pdk` in the
 Makefile, the tests and the benches alike, and a missing kit fails the run.
@@ -54,7 +54,7 @@ transitions and input capacitances.
 
 `make synth-bench` runs `synth/ul12_synth.ys` on `add_const` of
 `tests/cases/arith.v` and writes `build/synth/add_const.spice`, the netlist
-that the `synth_add_const` benches simulate.
+that the `synth_add` benches simulate.
 
 `make block` places and routes ul12_demo, a small block of every row cell
 (`block/ul12_demo.v`), on ul12site with OpenROAD (`block/flow.tcl`), merges
